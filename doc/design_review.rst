@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and arithmetic alone. Each finding below gives the
+failing case, its severity, the fix as built, and the run or test that covers it. Findings R1 to R9 come
+from the first review of the plan. S1 to S3 come from a second reading of the plan and the specification.
+A run named here is a ``signoff`` bench (``signoff sim signoff/maystim.toml BENCH``) or a case of the
+controller's Icarus bench (``make test``). Where the covering run does not exist yet, the row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - R1
+     - The loop pushed nothing when the first sample fell between the safe and unsafe windows, so a residue
+       of 5 to 8 mV stayed after the proof pulse with an anodic gain 1 to 2.4 % low.
+     - blocks residual_corners
+     - ms_ctrl balances whenever a sample is outside the safe window. Coarse bursts of BURST clocks run
+       outside the unsafe window and single clocks between the windows.
+     - controller case ``between_windows`` (6 mV first sample); channel bench at every corner with mismatch
+       (residual_corners, run and pending until met)
+   * - R2
+     - Calibration at -4 % never ended, because every later burst started at the safe edge and needed a
+       few clocks that rounded to no correction. The divisor of 50 holds only at PW 50 and 16 uA.
+     - risks trim_after_calibration
+     - Calibration ends at the first burst whose count rounds to zero, and it runs its bursts at PW 50,
+       IPG 0 and 16 uA whatever the pins hold.
+     - controller cases ``cal_plus4``, ``cal_minus4`` and ``cal_forced``; the model's calibration record is
+       not built yet (pending)
+   * - R3
+     - The 100 nF started at whatever the DACs' off-state leakage set, near a rail, so the loop spent its
+       1000 clocks on it.
+     - blocks the residual rows
+     - The channel decks start the capacitor uncharged with ``.ic`` on both nodes (no ``uic``), print
+       ``start_mv`` and take the residual across the capacitor.
+     - channel and channel_swap benches
+   * - R4
+     - IDAC saturation voltages sized at slow and cold leave saturation at 85 C, where beta falls to 0.63
+       of its 0 C value.
+     - risks idac_compliance
+     - Mirror and cascode are sized for 0.3 V at 1.02 mA at 85 C.
+     - idac bench, idac_compliance at 0 and 85 C at every corner
+   * - R5
+     - A threshold sigma of 0.48 mV passes on paper but fails mean +- 3 sigma of 20 samples at some corner
+       about half the time.
+     - risks the threshold rows
+     - The comparator is sized for sigma = 0.40 mV (input pair about 500 um^2 a device, StrongARM inputs of
+       45 um^2 or more).
+     - quantizer bench, 20 samples at every corner
+   * - R6
+     - An R_REF built of ladder-sized units needs 3300 units and slows every run.
+     - minor
+     - R_REF is about 30 long rppd segments of the units' width.
+     - quantizer bench means at ss_cold and ff_hot
+   * - R7
+     - About 120 runs at the planned times would pass CI's time on two cores.
+     - risks CI
+     - The channel run is held under 3 minutes and the quantizer run under 40 s at tt on one core. CI
+       prints its wall time.
+     - CI log; the README records the last run's time
+   * - R8
+     - The untrimmed source/sink gain crossed an uncascoded NMOS-to-PMOS mirror worth 2 to 3 %.
+     - risks residual_corners
+     - ms_bias cascodes the IDAC references, and the idac bench prints the source/sink gain ratio.
+     - idac bench, ``gain_ratio_pct``
+   * - R9
+     - Without VDDL the cross-coupled shifters could power up high and put up to 1 mA into the electrode.
+       A reset during a pulse left its charge, and ANOD_CODE = 2 with TRIM = -4 wrapped to 254.
+     - safety, no row
+     - ms_ls has a weak always-on pull-down that holds its output low without VDDL. ms_ctrl resets
+       asynchronously, samples and balances once after reset, and saturates the anodic code.
+     - ls bench (``powerup_out_v``, VDDH ramped with VDDL absent); controller cases ``reset_mid_pulse`` and
+       ``code_saturation``
+   * - S1
+     - A reset at the end of the cathodic phase leaves -200 mV, which needs about 1234 clocks at 16 uA.
+       The 1000-clock limit raised FAULT with about -40 mV left, and BAL_CODE = 0 recovered only 10 mV.
+     - safety, no row
+     - The recovery after reset forces 16 uA and has its own limit of 16,384 clocks, which covers the
+       largest charge one phase can leave (1.02 mA for 255 us).
+     - controller case ``reset_mid_pulse``
+   * - S2
+     - The proof pulse always leaves a positive residue, so no transistor run ever pushed, and a broken
+       push path would pass every row.
+     - blocks the specification's balancing in both directions
+     - A second channel bench exchanges the codes (105 LSB cathodic, 100 anodic) and holds its residual to
+       the same 5 mV at every corner.
+     - channel_swap bench, project row residual_swap
+   * - S3
+     - A drawn quantizer judged only in the models configuration needs neither DRC nor LVS, and its
+       threshold rows could pass on the schematic.
+     - blocks the layout step
+     - Not built yet. The quantizer's layout gets a configuration of kind analog of its own, with the
+       threshold rows judged on its extracted netlist.
+     - pending until the layout is drawn

@@ -1,0 +1,71 @@
+* channel testbench body, included by the channel decks
+
+.include ../netlist/ms_frontend.spice
+.include ../netlist/ms_channel.spice
+
+* supplies and references
+vddh vddh 0 {vdd}
+vddl vddl 0 {vddl}
+vmid_src vmid_src 0 1.65
+rvmid vmid_src vmid 10
+ibias_src vddh ibias 10u
+rbias_leak vddh ibias 100meg
+
+* clock through a kit buffer, 2 ns edges
+vclk clk_src 0 pulse(0 {vddl} 0.5u 2n 2n 498n 1u)
+rclk clk_src clk_in 1k
+xclk clk clk_in vddl 0 sg13g2_buf_1
+
+* reset and start
+vrst rst_src 0 pwl(0 0 3u 0 3.002u {vddl})
+rrst rst_src rst_n 1k
+vstim stim_src 0 pwl(0 0 {tstim} 0 {tstim+2n} {vddl} {tstim+1u} {vddl} {tstim+1u+2n} 0)
+rstim stim_src stim 1k
+rcal cal_en 0 10k
+
+* configuration pins tied through 10 kOhm
+.func bit(code, k) {floor(code / 2**k) - 2 * floor(code / 2**(k + 1))}
+.include channel_pins.sp
+
+* electrode: 1 kOhm in series with 100 nF to VMID
+rel elec ecap 1k
+cel ecap vmid 100n
+.ic v(ecap)=1.65 v(vmid)=1.65
+
+xch vddh vddl 0 ibias vmid elec
++ rst_n clk stim cal_en
++ cath_7 cath_6 cath_5 cath_4 cath_3 cath_2 cath_1 cath_0
++ anod_7 anod_6 anod_5 anod_4 anod_3 anod_2 anod_1 anod_0
++ pw_7 pw_6 pw_5 pw_4 pw_3 pw_2 pw_1 pw_0
++ ipg_7 ipg_6 ipg_5 ipg_4 ipg_3 ipg_2 ipg_1 ipg_0
++ bal_3 bal_2 bal_1 bal_0 burst_3 burst_2 burst_1 burst_0
++ ssel_1 ssel_0 usel_1 usel_0
++ trim_8 trim_7 trim_6 trim_5 trim_4 trim_3 trim_2 trim_1 trim_0
++ count_11 count_10 count_9 count_8 count_7 count_6 count_5 count_4 count_3 count_2 count_1 count_0
++ safe cal_done busy fault ms_channel
+
+.save v(elec) v(ecap) v(vmid) v(clk) v(xch.en_a_l) v(xch.push_l) v(xch.pull_l) v(xch.strobe_l) v(fault) i(vddh)
+.tran 10n {tstop}
+
+.control
+run
+meas tran t_anod_end when v(xch.en_a_l)=0.6 fall=1
+let t_first = t_anod_end + 2e-6
+let t_residual = t_first + 150e-6
+let v_cap = v(ecap) - v(vmid)
+meas tran start_v find v_cap at=$&t_first
+meas tran residual_v find v_cap at=$&t_residual
+let balancing = (v(xch.push_l) + v(xch.pull_l)) / v(vddl)
+meas tran balance_us integ balancing from=$&t_first to=$&t_residual
+meas tran pull_us integ v(xch.pull_l) from=$&t_first to=$&t_residual
+meas tran fault_v max v(fault) from=$&t_first to=$&t_residual
+let start_mv = start_v * 1000
+let residual_mv = abs(residual_v) * 1000
+let balance_clocks = balance_us * 1e6
+let pull_clocks = pull_us * 1e6 / v(vddl)[0]
+echo "start_mv = $&start_mv"
+echo "balance_clocks = $&balance_clocks"
+echo "pull_clocks = $&pull_clocks"
+echo "fault_v = $&fault_v"
+echo "residual_mv = $&residual_mv"
+.endc
