@@ -325,8 +325,8 @@ module ms_ctrl (
 
     b_next = (recovering_next || calibrating_next) ? FULL_BALANCE : BAL_CODE;
 
-    strobe_enable_next = !(en_c_next || en_a_next || state_next == BALANCE);
-    observe_next       = state_next == IDLE || state_next == SAMPLE || state_next == HALT;
+    strobe_enable_next = state_next == SAMPLE;
+    observe_next       = state_next == SAMPLE;
     safe_next          = observe ? !outside_safe : SAFE;
     busy_next          = !(state_next == IDLE || state_next == HALT);
   end

@@ -5,8 +5,8 @@ import os
 import sys
 
 ARRAYS = ("sink", "source")
-BIT_CODES = tuple(2 ** bit for bit in range(8))
-KEYS = ("c0",) + tuple(f"c{code}" for code in BIT_CODES) + ("c255", "max", "min")
+STEP_CODES = tuple(2 ** bits - 1 for bits in range(9))
+KEYS = tuple(f"c{code}" for code in STEP_CODES) + ("max", "min")
 FULL_SCALE = 255
 
 
@@ -62,13 +62,15 @@ def signed_worst(values):
 
 
 def endpoint_inl(currents):
-    """Worst endpoint INL in LSB over codes 0..255, built from the code-0 and one-hot currents.
+    """Worst endpoint INL in LSB over codes 0..255.
 
-    Superposed bit currents make the INL odd about mid-scale (INL(255 - c) = -INL(c)),
-    so the sign returned is that of the lower code of the worst pair.
+    The deck turns the bits on one at a time (codes 0, 1, 3, 7 ... 255), so each bit
+    current is the step it adds. Superposed bit currents make the INL odd about
+    mid-scale (INL(255 - c) = -INL(c)), so the sign returned is that of the lower
+    code of the worst pair.
     """
-    offset = currents["c0"]
-    weights = [currents[f"c{code}"] - offset for code in BIT_CODES]
+    steps = [currents[f"c{code}"] for code in STEP_CODES]
+    weights = [high - low for low, high in zip(steps, steps[1:])]
     if min(weights) <= 0:
         raise InputError(f"bit currents {weights} include one that is not positive")
     lsb = sum(weights) / FULL_SCALE

@@ -44,6 +44,9 @@ xch vddh vddl 0 ibias vmid elec
 + count_11 count_10 count_9 count_8 count_7 count_6 count_5 count_4 count_3 count_2 count_1 count_0
 + safe cal_done busy fault ms_channel
 
+* The bridges are the digital model's only edge, so the usual truncation-error tolerance is kept for them.
+.options xtrtol=7
+
 .save v(elec) v(ecap) v(vmid) v(clk) v(xch.en_a_l) v(xch.push_l) v(xch.pull_l) v(xch.strobe_l) v(fault) i(vddh)
 .tran 10n {tstop}
 

@@ -1,23 +1,23 @@
 ms_quantizer threshold errors
 
-* supplies and references
+* power the block and hold VMID
 .param vddl=1.2
 vddh vddh 0 {vdd}
 vddl vddl 0 {vddl}
 vmid vmid_src 0 1.65
 rmid vmid_src vmid 10
 
-* bias sink standing in for ms_bias
+* sink the bias current as ms_bias does
 iref vddh nref 2u
 xnref nref nref 0 0 sg13_hv_nmos w=4u l=8u
 xnbias ipq nref 0 0 sg13_hv_nmos w=4u l=8u
 
-* strobe through the channel's own level shifter
+* strobe during the clock's low phase through a level shifter
 vstrobe strobe_src 0 pulse(0 {vddl} 500n 2n 2n 498n 1u)
 rstrobe strobe_src strobe_in 1k
 xls strobe_in strobe strobeb vddh vddl 0 ms_ls
 
-* default selects, safe 00 and unsafe 01
+* select the default thresholds, safe 00 and unsafe 01
 rss0 0 ss0 10k
 rss0b vddh ss0b 10k
 rss1 0 ss1 10k
@@ -27,84 +27,131 @@ rus0b 0 us0b 10k
 rus1 0 us1 10k
 rus1b vddh us1b 10k
 
-* electrode through its series resistance
+* drive the electrode through its series resistance
 velec elec_src 0 dc 1.6580
 relec elec_src elec 1k
 
+* place the quantizer under test
 xq elec vmid ipq strobe strobeb ss0 ss1 us0 us1 ss0b ss1b us0b us1b up sp sn un vddh vddl 0 ms_quantizer
 
-* controller input gates as loads
-.subckt gate_load in vddl vss
-xp out in vddl vddl sg13_lv_pmos w=1.12u l=0.13u
-xn out in vss vss sg13_lv_nmos w=0.74u l=0.13u
-.ends
-xload_up up vddl 0 gate_load
-xload_sp sp vddl 0 gate_load
-xload_sn sn vddl 0 gate_load
-xload_un un vddl 0 gate_load
+* load the outputs like the controller inputs and wires
+xcload_up up 0 cparasitic C=10f
+xcload_sp sp 0 cparasitic C=10f
+xcload_sn sn 0 cparasitic C=10f
+xcload_un un 0 cparasitic C=10f
 
-.tran 50n 21u
+.tran 50n 40u
 
 .control
 save v(up) v(sp) v(sn) v(un) v(elec) v(vmid) v(vddl)
 
-* search each threshold by halving a 5 mV bracket, one strobe a step
-let steps = 5
+* search each threshold one strobe a step, widening from 0.25 mV up to 2.5 mV
+* until the decision flips, then halving the bracket down to 0.25 mV
 let nominal = vector(4)
 let nominal[0] = 8
 let nominal[1] = 2.5
 let nominal[2] = -2.5
 let nominal[3] = -8
-let names = vector(4)
 let cycle = 0
-let first = 1
+let failed = 0
 let index = 0
 while index < 4
-  let low = nominal[index] - 2.5
-  let high = nominal[index] + 2.5
+  let level = nominal[index]
   let low_seen = -1e3
   let high_seen = 1e3
-  let step = 0
-  while step < steps
-    let level = (low + high) / 2
+  let phase = 0
+  let done = 0
+  while done = 0
+
+    * apply the level just before the clock edge, decide at the next strobe
     let volts = 1.65 + level / 1000
     alter velec dc = $&volts
     let cycle = cycle + 1
     let stop_time = (cycle - 1) * 1e-6 + 0.98e-6
     stop when time = $&stop_time
-    if first = 1
+    if cycle = 1
       run
-      let first = 0
     else
       resume
     end
+
+    * give up if the transient stopped short of the strobe
     let last = length(time) - 1
+    if abs(time[last] - stop_time) gt 1e-9
+      echo "the transient stopped before strobe $&cycle"
+      let failed = 1
+      let index = 4
+      break
+    end
+
+    * read the held decision as the controller does, at the next clock edge
     let applied = (v(elec)[last] - v(vmid)[last]) * 1000
+    let half = v(vddl)[last] / 2
     if index = 0
-      let decision = v(up)[last] gt v(vddl)[last] / 2
+      let above = v(up)[last] gt half
     end
     if index = 1
-      let decision = v(sp)[last] gt v(vddl)[last] / 2
+      let above = v(sp)[last] gt half
     end
     if index = 2
-      let decision = v(sn)[last] lt v(vddl)[last] / 2
+      let above = v(sn)[last] lt half
     end
     if index = 3
-      let decision = v(un)[last] lt v(vddl)[last] / 2
+      let above = v(un)[last] lt half
     end
-    if decision = 1
+    if above = 1
       let high = level
       let high_seen = applied
     else
       let low = level
       let low_seen = applied
     end
-    let step = step + 1
+
+    * choose the next level
+    if phase = 0
+      let first_above = above
+      let direction = 1 - 2 * above
+      let span = 0.25
+      let phase = 1
+    else
+      if phase = 1
+        if above = first_above
+          if span gt 2.4
+            let span = 3
+          else
+            let span = span * 2
+            if span gt 2.5
+              let span = 2.5
+            end
+          end
+        else
+          let phase = 2
+        end
+      end
+    end
+    if phase = 1
+      if span gt 2.5
+        let done = 1
+      else
+        let level = nominal[index] + direction * span
+      end
+    end
+    if phase = 2
+      if high - low lt 0.26
+        let done = 1
+      else
+        let level = (low + high) / 2
+      end
+    end
   end
-  let trip = (low_seen + high_seen) / 2
-  let error = trip - nominal[index]
-  let bracketed = (low_seen gt -1e3) and (high_seen lt 1e3)
-  if bracketed = 1
+
+  if failed = 1
+    break
+  end
+
+  * report the trip point, the middle of the last bracket
+  let error = (low_seen + high_seen) / 2 - nominal[index]
+  if phase = 2
     if index = 0
       echo "err_up_mv = $&error"
     end
@@ -122,5 +169,6 @@ while index < 4
   end
   let index = index + 1
 end
+echo "strobes = $&cycle"
 .endc
 .end

@@ -15,23 +15,23 @@ T {gate capacitor, 1.3 pF, holds VCN while the cascode gates charge} 2600 145 0 
 T {enable pass, gate load only} 3020 145 0 0 0.2 0.2 {}
 T {holds the bit gates off while PULL is low} 80 345 0 0 0.2 0.2 {}
 T {Pull bits} 500 300 0 0 0.2 0.2 {}
-T {the constant unit, short so the gate line settles within 0.1 us} 920 345 0 0 0.2 0.2 {}
+T {the constant unit, W/L 0.5, short L for a small gate charge} 920 345 0 0 0.2 0.2 {}
 T {cascode of the constant unit, switched by its gate} 1340 345 0 0 0.2 0.2 {}
 T {bit pass, gate load only} 1760 345 0 0 0.2 0.2 {}
 T {turns the cascode off} 2180 345 0 0 0.2 0.2 {}
-T {1 unit, short so the gate line settles within 0.1 us} 2600 345 0 0 0.2 0.2 {}
+T {1 unit, W/L 0.5, short L for a small gate charge} 2600 345 0 0 0.2 0.2 {}
 T {cascode of 1 unit, switched by its gate} 3020 345 0 0 0.2 0.2 {}
 T {bit pass, gate load only} 80 545 0 0 0.2 0.2 {}
 T {turns the cascode off} 500 545 0 0 0.2 0.2 {}
-T {2 units, short so the gate line settles within 0.1 us} 920 545 0 0 0.2 0.2 {}
+T {2 units, W/L 0.5, short L for a small gate charge} 920 545 0 0 0.2 0.2 {}
 T {cascode of 2 units, switched by its gate} 1340 545 0 0 0.2 0.2 {}
 T {bit pass, gate load only} 1760 545 0 0 0.2 0.2 {}
 T {turns the cascode off} 2180 545 0 0 0.2 0.2 {}
-T {4 units, short so the gate line settles within 0.1 us} 2600 545 0 0 0.2 0.2 {}
+T {4 units, W/L 0.5, short L for a small gate charge} 2600 545 0 0 0.2 0.2 {}
 T {cascode of 4 units, switched by its gate} 3020 545 0 0 0.2 0.2 {}
 T {bit pass, gate load only} 80 745 0 0 0.2 0.2 {}
 T {turns the cascode off} 500 745 0 0 0.2 0.2 {}
-T {8 units, short so the gate line settles within 0.1 us} 920 745 0 0 0.2 0.2 {}
+T {8 units, W/L 0.5, short L for a small gate charge} 920 745 0 0 0.2 0.2 {}
 T {cascode of 8 units, switched by its gate} 1340 745 0 0 0.2 0.2 {}
 T {Push reference diode} 1760 700 0 0 0.2 0.2 {}
 T {one cascode unit, XPR at the array's drain voltage} 2180 745 0 0 0.2 0.2 {}
@@ -43,23 +43,23 @@ T {gate capacitor, 1.3 pF, holds VCP while the cascode gates charge} 920 945 0 0
 T {enable pass, gate load only} 1340 945 0 0 0.2 0.2 {}
 T {holds the bit gates off while PUSH is low} 1760 945 0 0 0.2 0.2 {}
 T {Push bits} 2180 900 0 0 0.2 0.2 {}
-T {the constant unit, short so the gate line settles within 0.1 us} 2600 945 0 0 0.2 0.2 {}
+T {the constant unit, W/L 1, short L for a small gate charge} 2600 945 0 0 0.2 0.2 {}
 T {cascode of the constant unit, switched by its gate} 3020 945 0 0 0.2 0.2 {}
 T {bit pass, gate load only} 80 1145 0 0 0.2 0.2 {}
 T {turns the cascode off} 500 1145 0 0 0.2 0.2 {}
-T {1 unit, short so the gate line settles within 0.1 us} 920 1145 0 0 0.2 0.2 {}
+T {1 unit, W/L 1, short L for a small gate charge} 920 1145 0 0 0.2 0.2 {}
 T {cascode of 1 unit, switched by its gate} 1340 1145 0 0 0.2 0.2 {}
 T {bit pass, gate load only} 1760 1145 0 0 0.2 0.2 {}
 T {turns the cascode off} 2180 1145 0 0 0.2 0.2 {}
-T {2 units, short so the gate line settles within 0.1 us} 2600 1145 0 0 0.2 0.2 {}
+T {2 units, W/L 1, short L for a small gate charge} 2600 1145 0 0 0.2 0.2 {}
 T {cascode of 2 units, switched by its gate} 3020 1145 0 0 0.2 0.2 {}
 T {bit pass, gate load only} 80 1345 0 0 0.2 0.2 {}
 T {turns the cascode off} 500 1345 0 0 0.2 0.2 {}
-T {4 units, short so the gate line settles within 0.1 us} 920 1345 0 0 0.2 0.2 {}
+T {4 units, W/L 1, short L for a small gate charge} 920 1345 0 0 0.2 0.2 {}
 T {cascode of 4 units, switched by its gate} 1340 1345 0 0 0.2 0.2 {}
 T {bit pass, gate load only} 1760 1345 0 0 0.2 0.2 {}
 T {turns the cascode off} 2180 1345 0 0 0.2 0.2 {}
-T {8 units, short so the gate line settles within 0.1 us} 2600 1345 0 0 0.2 0.2 {}
+T {8 units, W/L 1, short L for a small gate charge} 2600 1345 0 0 0.2 0.2 {}
 T {cascode of 8 units, switched by its gate} 3020 1345 0 0 0.2 0.2 {}
 T {Wire loads} 80 1500 0 0 0.2 0.2 {}
 T {output line to the electrode bus} 500 1545 0 0 0.2 0.2 {}

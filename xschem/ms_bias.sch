@@ -5,9 +5,11 @@ K {}
 V {}
 S {}
 E {}
-T {Input diode, 10 uA} 80 100 0 0 0.2 0.2 {}
+T {Input diode at 10 uA} 80 100 0 0 0.2 0.2 {}
 T {cascode at 10 uA density, VDS 0.5 V for the stack} 500 145 0 0 0.2 0.2 {}
 T {10 uA, L 30 um in three segments for 0.15 % sigma at 4 uA} 920 145 0 0 0.2 0.2 {}
+T {segment of MN0, as MN0C} 1340 145 0 0 0.2 0.2 {}
+T {segment of MN0, as MN0C} 1760 145 0 0 0.2 0.2 {}
 T {Cascode bias voltages} 2180 100 0 0 0.2 0.2 {}
 T {1 uA from the input, uncascoded} 2600 145 0 0 0.2 0.2 {}
 T {weak diode, VCP a cascode VSG plus 0.5 V down} 3020 145 0 0 0.2 0.2 {}
@@ -16,19 +18,30 @@ T {weak diode, VCN a cascode VGS plus 0.5 V up} 500 345 0 0 0.2 0.2 {}
 T {NMOS outputs and PMOS feed} 920 300 0 0 0.2 0.2 {}
 T {cascode, 4 uA} 1340 345 0 0 0.2 0.2 {}
 T {IDAC source reference, 4 uA} 1760 345 0 0 0.2 0.2 {}
+T {segment of MN1, as MN1C} 2180 345 0 0 0.2 0.2 {}
+T {segment of MN1, as MN1C} 2600 345 0 0 0.2 0.2 {}
 T {cascode, 1 uA} 3020 345 0 0 0.2 0.2 {}
 T {balancing source reference, 1 uA} 80 545 0 0 0.2 0.2 {}
+T {segment of MN2, as MN2C} 500 545 0 0 0.2 0.2 {}
+T {segment of MN2, as MN2C} 920 545 0 0 0.2 0.2 {}
 T {cascode, 2 uA} 1340 545 0 0 0.2 0.2 {}
 T {quantizer reference, 2 uA} 1760 545 0 0 0.2 0.2 {}
+T {segment of MN3, as MN3C} 2180 545 0 0 0.2 0.2 {}
+T {segment of MN3, as MN3C} 2600 545 0 0 0.2 0.2 {}
 T {cascode, 4 uA} 3020 545 0 0 0.2 0.2 {}
 T {feeds the PMOS diode, matched to MN1 for the gain ratio} 80 745 0 0 0.2 0.2 {}
+T {segment of MN4, as MN4C} 500 745 0 0 0.2 0.2 {}
+T {segment of MN4, as MN4C} 920 745 0 0 0.2 0.2 {}
 T {PMOS diode and outputs} 1340 700 0 0 0.2 0.2 {}
 T {cascode at 4 uA density} 1760 745 0 0 0.2 0.2 {}
 T {4 uA, L 20 um in two segments for 0.1 % sigma} 2180 745 0 0 0.2 0.2 {}
+T {segment of MP0, as MP0A} 2600 745 0 0 0.2 0.2 {}
 T {cascode, 4 uA} 3020 745 0 0 0.2 0.2 {}
 T {IDAC sink reference, 4 uA} 80 945 0 0 0.2 0.2 {}
+T {segment of MP1, as MP1A} 500 945 0 0 0.2 0.2 {}
 T {cascode, 1 uA} 920 945 0 0 0.2 0.2 {}
 T {balancing sink reference, 1 uA} 1340 945 0 0 0.2 0.2 {}
+T {segment of MP2, as MP2A} 1760 945 0 0 0.2 0.2 {}
 T {Wire loads} 2180 900 0 0 0.2 0.2 {}
 T {reference line to its block} 2600 945 0 0 0.2 0.2 {}
 T {reference line to its block} 3020 945 0 0 0.2 0.2 {}
@@ -77,7 +90,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 2620 100 0 0 {name=MNB
 l=10u
-w=0.75u
+w=1u
 ng=1
 m=1
 model=sg13_hv_nmos

@@ -12,17 +12,16 @@ module ctrl_case;
     bench.wait_clocks(3);
     bench.check(bench.safe === 1'b1, "SAFE set on an uncharged electrode");
 
-    // Follow the electrode in idle without balancing it
+    // Hold the last sample in idle, with no strobe and no current
     bench.clear_log();
+    bench.strobes = 0;
     bench.set_residue_mv(4.0);
     bench.wait_clocks(3);
-    bench.check(bench.safe === 1'b0 && bench.busy === 1'b0, "SAFE clears at +4 mV in idle");
+    bench.check(bench.safe === 1'b1 && bench.busy === 1'b0, "SAFE holds the last sample at +4 mV in idle");
     bench.set_residue_mv(-9.0);
     bench.wait_clocks(3);
-    bench.check(bench.safe === 1'b0, "SAFE stays clear at -9 mV");
-    bench.set_residue_mv(1.0);
-    bench.wait_clocks(3);
-    bench.check(bench.safe === 1'b1, "SAFE sets again at +1 mV");
+    bench.check(bench.safe === 1'b1, "SAFE still holds at -9 mV in idle");
+    bench.check(bench.strobes == 0, $sformatf("no strobe in idle (%0d)", bench.strobes));
     bench.check(bench.log_count == 1 && bench.log_kind[0] == "Q", "no current in idle");
 
     // Fire once for a STIM held high
