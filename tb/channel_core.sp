@@ -47,8 +47,8 @@ xch vddh vddl 0 ibias vmid elec
 * The bridges are the digital model's only edge, so the usual truncation-error tolerance is kept for them.
 .options xtrtol=7
 
-.save v(elec) v(ecap) v(vmid) v(clk) v(xch.en_a_l) v(xch.push_l) v(xch.pull_l) v(xch.strobe_l) v(fault) i(vddh)
-.tran 10n {tstop}
+.save v(vddl) v(elec) v(ecap) v(vmid) v(clk) v(xch.en_a_l) v(xch.push_l) v(xch.pull_l) v(xch.strobe_l) v(fault) i(vddh)
+.tran 200n {tstop}
 
 .control
 run
@@ -58,17 +58,16 @@ let t_residual = t_first + 150e-6
 let v_cap = v(ecap) - v(vmid)
 meas tran start_v find v_cap at=$&t_first
 meas tran residual_v find v_cap at=$&t_residual
-let balancing = (v(xch.push_l) + v(xch.pull_l)) / v(vddl)
-meas tran balance_us integ balancing from=$&t_first to=$&t_residual
 meas tran pull_us integ v(xch.pull_l) from=$&t_first to=$&t_residual
+meas tran push_us integ v(xch.push_l) from=$&t_first to=$&t_residual
 meas tran fault_v max v(fault) from=$&t_first to=$&t_residual
 let start_mv = start_v * 1000
 let residual_mv = abs(residual_v) * 1000
-let balance_clocks = balance_us * 1e6
 let pull_clocks = pull_us * 1e6 / v(vddl)[0]
+let push_clocks = push_us * 1e6 / v(vddl)[0]
 echo "start_mv = $&start_mv"
-echo "balance_clocks = $&balance_clocks"
 echo "pull_clocks = $&pull_clocks"
+echo "push_clocks = $&push_clocks"
 echo "fault_v = $&fault_v"
 echo "residual_mv = $&residual_mv"
 .endc

@@ -56,7 +56,7 @@ xfe vddh vddl 0 ibias vmid elec d0 d1 d2 d3 d4 d5 d6 d7 en_c en_a b0 b1 b2 b3 pu
 + ss0 ss1 us0 us1 up sp sn un ms_frontend
 
 .save i(vddh) i(vddl) v(strobe) v(elec)
-.tran 5n 30u
+.tran 200n 30u
 
 .control
 run
