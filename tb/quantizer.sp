@@ -13,7 +13,10 @@ xnref nref nref 0 0 sg13_hv_nmos w=4u l=8u
 xnbias ipq nref 0 0 sg13_hv_nmos w=4u l=8u
 
 * strobe during the clock's low phase through a level shifter
-vstrobe strobe_src 0 pulse(0 {vddl} 500n 2n 2n 498n 1u)
+* A sine source has no breakpoints. With a pulse source, a search step resumed after `stop` could land
+* a rounding error short of the pulse's breakpoint, and ngspice then stopped with a time step too small.
+* The level shifter's input inverter squares the sine, so the comparators still see a real strobe edge.
+vstrobe strobe_src 0 sin({vddl/2} {vddl/2} 1meg 0 0 -180)
 rstrobe strobe_src strobe_in 1k
 xls strobe_in strobe strobeb vddh vddl 0 ms_ls
 
@@ -40,6 +43,9 @@ xcload_sp sp 0 cparasitic C=10f
 xcload_sn sn 0 cparasitic C=10f
 xcload_un un 0 cparasitic C=10f
 
+* Newton can diverge inside a slow latch decision in some mismatch samples with the default trtol of 7,
+* and the run then stops with a time step too small. A trtol of 1 avoids it.
+.options trtol=1
 .tran 50n 40u
 
 .control

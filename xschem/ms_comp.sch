@@ -23,7 +23,7 @@ T {drives the latch tail in about 1 ns} 920 545 0 0 0.2 0.2 {}
 T {half of M5} 1340 545 0 0 0.2 0.2 {}
 T {StrongARM latch} 1760 500 0 0 0.2 0.2 {}
 T {small tail switch, little clock feedthrough into CS} 2180 545 0 0 0.2 0.2 {}
-T {starves the tail, low overdrive on M8 and M9 for integration gain} 80 745 0 0 0.2 0.2 {}
+T {limits the tail for integration gain, strong enough to take LA or LB to the rail in 30 ns} 80 745 0 0 0.2 0.2 {}
 T {48 um2 keeps the latch offset near 0.2 mV at the input} 500 745 0 0 0.2 0.2 {}
 T {as M8, own mismatch draw} 920 745 0 0 0.2 0.2 {}
 T {cascode, keeps the output swing off M8, 8 um2 for matching} 1340 745 0 0 0.2 0.2 {}
@@ -160,7 +160,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 700 0 0 {name=M7L
-l=8u
+l=2u
 w=0.5u
 ng=1
 m=1
