@@ -22,16 +22,17 @@ controller's Icarus bench (``make test``). Where the covering run does not exist
      - blocks residual_corners
      - ms_ctrl balances whenever a sample is outside the safe window. Coarse bursts of BURST clocks run
        outside the unsafe window and single clocks between the windows.
-     - controller case ``between_windows`` (6 mV first sample); channel bench at every corner with mismatch
-       (residual_corners, run and pending until met)
+     - controller case ``ctrl_between_windows`` (+6 and -6 mV first samples); channel bench at every corner
+       with mismatch (residual_corners)
    * - R2
      - Calibration at -4 % never ended, because every later burst started at the safe edge and needed a
        few clocks that rounded to no correction. The divisor of 50 holds only at PW 50 and 16 uA.
      - risks trim_after_calibration
      - Calibration ends at the first burst whose count rounds to zero, and it runs its bursts at PW 50,
        IPG 0 and 16 uA whatever the pins hold.
-     - controller cases ``cal_plus4``, ``cal_minus4`` and ``cal_forced``; the model's calibration record is
-       not built yet (pending)
+     - controller cases ``ctrl_calibration_plus``, ``ctrl_calibration_minus``, ``ctrl_calibration_pins``,
+       ``ctrl_calibration_rounding`` and ``ctrl_calibration_limit``; the model's calibration record is not
+       built yet (pending)
    * - R3
      - The 100 nF started at whatever the DACs' off-state leakage set, near a rail, so the loop spent its
        1000 clocks on it.
@@ -74,22 +75,24 @@ controller's Icarus bench (``make test``). Where the covering run does not exist
      - safety, no row
      - ms_ls has a weak always-on pull-down that holds its output low without VDDL. ms_ctrl resets
        asynchronously, samples and balances once after reset, and saturates the anodic code.
-     - ls bench (``powerup_out_v``, VDDH ramped with VDDL absent); controller cases ``reset_mid_pulse`` and
-       ``code_saturation``
+     - ls bench (``powerup_out_v``, VDDH ramped with VDDL absent); controller cases ``ctrl_reset_mid_pulse``,
+       ``ctrl_anodic_saturation`` and ``ctrl_reset``
    * - S1
      - A reset at the end of the cathodic phase leaves -200 mV, which needs about 1234 clocks at 16 uA.
        The 1000-clock limit raised FAULT with about -40 mV left, and BAL_CODE = 0 recovered only 10 mV.
      - safety, no row
      - The recovery after reset forces 16 uA and has its own limit of 16,384 clocks, which covers the
        largest charge one phase can leave (1.02 mA for 255 us).
-     - controller case ``reset_mid_pulse``
+     - controller case ``ctrl_reset_mid_pulse`` (-200 mV recovered in 1232 push clocks without FAULT;
+       the worst phase, -2600 mV, in 16,235 clocks)
    * - S2
      - The proof pulse always leaves a positive residue, so no transistor run ever pushed, and a broken
        push path would pass every row.
      - blocks the specification's balancing in both directions
      - A second channel bench exchanges the codes (105 LSB cathodic, 100 anodic) and holds its residual to
        the same 5 mV at every corner.
-     - channel_swap bench, project row residual_swap
+     - channel_swap bench, project row residual_swap at every corner; controller case
+       ``ctrl_exchanged_codes``
    * - S3
      - A drawn quantizer judged only in the models configuration needs neither DRC nor LVS, and its
        threshold rows could pass on the schematic.

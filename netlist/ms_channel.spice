@@ -49,7 +49,9 @@ xfe VDDH VDDL VSS IBIAS VMID ELEC
 
 * bridge and co-simulation models
 * The bridges sit at the edge of the digital model only; the kit buffers above carry the real edges.
-.model ms_adc_vddl adc_bridge (in_low=0.45 in_high=0.63 rise_delay=1e-10 fall_delay=1e-10)
+* One threshold for both edges: between two thresholds adc_bridge gives an unknown, and Icarus then sees
+* two rising edges on CLK for each real one.
+.model ms_adc_vddl adc_bridge (in_low=0.54 in_high=0.54 rise_delay=1e-10 fall_delay=1e-10)
 .model ms_dac_vddl dac_bridge (out_low=0 out_high={vddl} out_undef={vddl/2} t_rise=1e-9 t_fall=1e-9)
 .model ms_ctrl_model d_cosim (simulation="ivlng" sim_args=["$ROOT/build/ms_ctrl.vvp"])
 .ends ms_channel

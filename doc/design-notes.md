@@ -30,6 +30,47 @@ shifter's flip. Tighter abstol, gmin, rshunt, itl4 and supply decoupling did not
 `.option trtol=1`, which costs about 1.7 times the time points and has not failed since in over 60
 mismatch runs.
 
+## Window quantizer
+
+**Decisions followed the held state.** The StrongARM outputs first drove the NAND SR latch directly, so
+the two latch nodes saw gate loads that depended on Q, and the last winner kept winning with 9 mV at the
+preamplifier output. Equal inverters now sit between the latch nodes and a NOR SR latch.
+
+**Kickback offset.** The latch's tail edge pulled the preamplifier outputs down by 0.3 V in common mode,
+and the input pair's Cgd coupled it into ELEC (behind 1 kOhm) and into the tap (behind two transmission
+gates and the ladder), which recovered differently during the decision. It gave +0.27 mV on UP and
++0.20 mV on UN at tt without mismatch. PMOS cascodes between the input pair and the diode loads took the
+errors below the bench's resolution.
+
+**Offset sigma of 0.50 mV against a budget of 0.40 mV.** The 2u/0.5u regenerative pair alone added
+0.24 mV, and a strong tail ran the latch inputs at about 0.9 V of overdrive with little integration gain.
+The regenerative pair is now 8u/2u with 8u/1u cascodes and a limited tail, which gave 0.40 mV over 40
+seeds of one comparator.
+
+**Tail switch kick.** A single long tail switch kicked its source node from 1.3 V to 2.8 V at each strobe,
+and the ff_hot transient stopped. The tail is now a 1u/0.45u switch over a separate limiter whose gate is
+tied to VDDH.
+
+**Half-swing decisions.** With the limiter at 0.5u/8u the losing latch node settled near 1.6 V instead of
+the rail, so the SR latch's input inverters sat in their high-gain region for tens of nanoseconds, and
+about one mismatch sample in twenty stopped with a time step too small during a decision. The limiter is
+now 0.5u/2u. The four threshold errors of the three samples that had failed moved by under 0.001 mV.
+
+**Quantizer bench run time.** A ramp at 0.1 mV a strobe needs about 210 strobes. The bench searches each
+threshold one strobe a step, widening from 0.25 mV and then halving the bracket, which takes 9 to 17
+strobes. The tap muxes are transmission-gate trees driven straight from the selects and their
+complements, because a separate decoder's static devices cost a third of every Newton iteration.
+
+**Resumed search steps and breakpoints.** The search stops the transient before each clock edge, alters
+the ELEC source and resumes. With a pulse source on the strobe, a resumed run could land a rounding error
+short of the pulse's breakpoint, and ngspice then stopped with a time step of 6e-20 s, always at a
+breakpoint. The strobe now comes from a sine source, which has no breakpoints, squared by the level
+shifter's input inverter. The deck also sets `.options trtol=1` against the decision failures above. All
+60 mismatch runs (20 a corner) then finished.
+
+**ngspice control syntax.** `>` and `<` in a control line are redirections and wrote files. The deck uses
+`gt` and `lt`, and it gives up when a transient stops short of its stop time instead of resuming forever.
+
 ## Controller
 
 **d_cosim passes at most 32 bits a port.** With `input [47:0] din` the channel never left reset, because
@@ -44,10 +85,20 @@ the comparators clocking.
 
 ## Channel simulation
 
-**XSPICE bridges tighten the truncation-error tolerance.** ngspice reduces trtol to 1 for every circuit
-with an XSPICE device, which multiplies the time points of the whole channel. The bridges only mark the
-edge of the digital model, so the channel deck sets `.options xtrtol=7`, the value used for every circuit
-without them.
+**Run time of the channel deck.** ngspice sets trtol to 1 for every circuit with an XSPICE device, and
+the channel holds about 830 PSP and r3_cmc devices at about 9 us an evaluation, so each Newton iteration
+costs 4 to 7 ms. Raising trtol to 7 for the bridges (`xtrtol`) roughly halved the time points, but it is
+the value at which the comparators' slow decisions can stop a mismatch run, so the deck keeps ngspice's
+1. A relative tolerance of 1e-3 instead of 1e-4 moved the tt residual by 0.02 mV and roughly halves the
+iterations, so the channel deck sets it. A channel run still takes several minutes (see the README),
+against the 3 minutes planned.
+
+**Double clocking through the input bridge.** The channel's adc_bridge first had separate low and high
+thresholds (0.45 and 0.63 V). An input between them reads as unknown, and Icarus takes both 0 to X and
+X to 1 as rising edges. At ss_cold the slower kit buffer left a time point in that band on most clock
+edges, so the controller counted two clocks for one and the proof pulse came out 25 us a phase instead
+of 50. The same band turned comparator decisions into unknowns. The bridge now has one threshold at
+0.54 V, half of the lowest VDDL.
 
 **The print step capped the time step.** The first channel deck asked for `.tran 10n`, and ngspice then
 holds every step under 10 ns, which gave about 120 time points a clock even during the pulse. The decks
