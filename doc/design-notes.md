@@ -89,8 +89,9 @@ the comparators clocking.
 the channel holds about 830 PSP and r3_cmc devices at about 9 us an evaluation, so each Newton iteration
 costs 4 to 7 ms. Raising trtol to 7 for the bridges (`xtrtol`) roughly halved the time points, but it is
 the value at which the comparators' slow decisions can stop a mismatch run, so the deck keeps ngspice's
-1. A relative tolerance of 1e-3 instead of 1e-4 moved the tt residual by 0.02 mV and roughly halves the
-iterations, so the channel deck sets it. A channel run still takes several minutes (see the README),
+1. A relative tolerance of 1e-3 instead of 1e-4 moved the tt residual by 0.02 mV and roughly halved the
+iterations, but the channel_swap run at ff_hot then stopped with a time step too small in the first
+comparator decision, so the deck keeps 1e-4 as well. A channel run takes several minutes (see the README),
 against the 3 minutes planned.
 
 **Double clocking through the input bridge.** The channel's adc_bridge first had separate low and high
