@@ -61,9 +61,12 @@ controller's Icarus bench (``make test``). Where the covering run does not exist
    * - R7
      - About 120 runs at the planned times would pass CI's time on two cores.
      - risks CI
-     - The channel run is held under 3 minutes and the quantizer run under 40 s at tt on one core. CI
+     - Not met. The channel deck holds about 830 PSP and r3_cmc devices, and a run takes 15 to 25 minutes
+       with eight to eleven runs sharing the 8-core machine, against the 3 minutes planned. A quantizer run
+       takes about a minute under the same load. The controller strobes only on sample clocks, which took
+       the channel run from about 400 to about 60 time points for each clock without a decision. CI
        prints its wall time.
-     - CI log; the README records the last run's time
+     - CI log; the README records the run times
    * - R8
      - The untrimmed source/sink gain crossed an uncascoded NMOS-to-PMOS mirror worth 2 to 3 %.
      - risks residual_corners
@@ -91,8 +94,8 @@ controller's Icarus bench (``make test``). Where the covering run does not exist
      - blocks the specification's balancing in both directions
      - A second channel bench exchanges the codes (105 LSB cathodic, 100 anodic) and holds its residual to
        the same 5 mV at every corner.
-     - channel_swap bench, project row residual_swap at every corner; controller case
-       ``ctrl_exchanged_codes``
+     - channel_swap bench, project row residual_swap at every corner (pending: the ff_hot run stops with
+       a time step too small in the first decision); controller case ``ctrl_exchanged_codes``
    * - S3
      - A drawn quantizer judged only in the models configuration needs neither DRC nor LVS, and its
        threshold rows could pass on the schematic.

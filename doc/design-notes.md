@@ -87,12 +87,17 @@ the comparators clocking.
 
 **Run time of the channel deck.** ngspice sets trtol to 1 for every circuit with an XSPICE device, and
 the channel holds about 830 PSP and r3_cmc devices at about 9 us an evaluation, so each Newton iteration
-costs 4 to 7 ms. Raising trtol to 7 for the bridges (`xtrtol`) roughly halved the time points, but it is
-the value at which the comparators' slow decisions can stop a mismatch run, so the deck keeps ngspice's
-1. A relative tolerance of 1e-3 instead of 1e-4 moved the tt residual by 0.02 mV and roughly halved the
-iterations, but the channel_swap run at ff_hot then stopped with a time step too small in the first
-comparator decision, so the deck keeps 1e-4 as well. A channel run takes several minutes (see the README),
-against the 3 minutes planned.
+costs 4 to 7 ms. Raising trtol to 7 for the bridges (`xtrtol`) roughly halved the time points, but that is
+the value at which the comparators' decisions stop quantizer runs, so the deck keeps ngspice's 1. With
+reltol 1e-4 a channel run took over 30 minutes with eight runs sharing the machine, which is signoff's
+default time-out for a run. The deck now sets reltol 1e-3, which moved the tt residual by 0.02 mV, and the
+channel benches allow 60 minutes a run.
+
+**Open: time step too small in the first channel decision.** With reltol 1e-3 the channel run of tt
+sample 5 and the channel_swap run at ff_hot stop with a time step too small 31 to 34 ns into the first
+sample's strobe, while the comparators decide. The quantizer bench met the same failure in one sample in
+twenty until it took trtol 1 and a breakpoint-free strobe. The comparator's decision is still
+numerically fragile in the whole channel, so residual_corners and residual_swap stay pending.
 
 **Double clocking through the input bridge.** The channel's adc_bridge first had separate low and high
 thresholds (0.45 and 0.63 V). An input between them reads as unknown, and Icarus takes both 0 to X and
