@@ -94,8 +94,9 @@ controller's Icarus bench (``make test``). Where the covering run does not exist
      - blocks the specification's balancing in both directions
      - A second channel bench exchanges the codes (105 LSB cathodic, 100 anodic) and holds its residual to
        the same 5 mV at every corner.
-     - channel_swap bench, project row residual_swap at every corner (pending: the ff_hot run stops with
-       a time step too small in the first decision); controller case ``ctrl_exchanged_codes``
+     - channel_swap bench, project row residual_swap at tt (2.48 mV, 44 push clocks); the ss_cold and
+       ff_hot runs are pending, since each takes 30 to 40 minutes and the ff_hot one stops with a time
+       step too small in its first decision; controller case ``ctrl_exchanged_codes``
    * - S3
      - A drawn quantizer judged only in the models configuration needs neither DRC nor LVS, and its
        threshold rows could pass on the schematic.

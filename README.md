@@ -32,14 +32,14 @@ signoff/pending lists every row that is not met or not built, with its reason.
 
 | row | limit | figure | run |
 |---|---|---|---|
-| residual_typical | at most 5 mV | 2.68 mV (start 10.4 mV, 47 pull clocks, no push) | `signoff sim signoff/maystim.toml channel --corner tt --samples 0` |
-| residual_corners | at most 5 mV, every corner, 5 samples | CORNERS_FIGURE | `signoff run signoff/maystim.toml` |
-| residual_swap (project row) | at most 5 mV, every corner | SWAP_FIGURE | `signoff sim signoff/maystim.toml channel_swap --corner C --samples 0` |
+| residual_typical | at most 5 mV | 2.68 mV (start 10.4 mV, 47 pull clocks, no push) | `signoff sim signoff/maystim.toml channel` |
+| residual_corners | at most 5 mV, every corner, 5 samples | tt samples 1 to 4: 1.62 to 2.79 mV; tt sample 5 stops with a time step too small in its first decision (pending) | `signoff sim signoff/maystim.toml channel` |
+| residual_swap (project row) | at most 5 mV, at tt; ss_cold and ff_hot pending | 2.48 mV at tt (start -9.6 mV, 44 push clocks, no pull); the ff_hot run stops in its first decision | `signoff sim signoff/maystim.toml channel_swap` |
 | threshold_error_up, sp, sn, un | within +-2 mV, mean +- 3 sigma of 20 samples | worst 1.45 mV (UP at ff_hot); tt 1.34, ss_cold 1.29 | `signoff sim signoff/maystim.toml quantizer --corner C` |
 | threshold_error stretch rows | within +-1.2 mV | missed at every corner (worst 1.45 mV); stretch rows gate nothing | same runs |
 | idac_inl | within +-1.5 LSB, 10 samples | worst 0.43 LSB (ss_cold) | `signoff sim signoff/maystim.toml idac --corner C` |
 | idac_compliance | at most 2 %, 0 and 85 C | worst 0.149 % (sink, ss_cold, 0 C) | same runs |
-| rest_current | at most 120 uA at tt | 97.2 uA, IBIAS included | `signoff sim signoff/maystim.toml rest --corner tt` |
+| rest_current | at most 120 uA at tt | 93.0 uA, IBIAS included | `signoff sim signoff/maystim.toml rest --corner tt` |
 | ladder_loop_stability | at least 45 deg | 84.7 deg at tt, 85.1 at ss_cold, 84.3 at ff_hot | `signoff sim signoff/maystim.toml ladder_loop --corner C` |
 | ls_delay, ls_skew, ls_powerup (project rows) | 50 ns, 20 ns, 0.3 V | 2.0 ns worst delay, 0.70 ns skew, 0.084 V at power-up (ss_cold, ff_hot) | `signoff sim signoff/maystim.toml ls --corner C` |
 | trim_after_calibration, model_agreement, controller_*, flow_* | | not built yet (pending) | |
@@ -49,9 +49,11 @@ The untrimmed source/sink gain ratio of the IDAC read -1.07 to +0.53 % over 10 s
 
 ## Run time
 
-The channel deck holds about 830 PSP and r3_cmc devices, and a channel run takes RUN_TIME. The last
-whole `signoff run signoff/maystim.toml`, in a fresh clone on 8 cores, took WHOLE_TIME. On a machine with
-two cores it would take about four times as long.
+The channel deck holds about 830 PSP and r3_cmc devices. A channel run took about 19 minutes at tt and
+30 to 40 minutes at ss_cold with eight to eleven runs sharing the 8-core machine, against the 3 minutes
+planned. The whole `signoff run signoff/maystim.toml` was not run to its end this time, so its duration is
+not recorded here. From the runs above it takes over an hour on 8 cores, so it would not fit CI's two
+hours on a machine with two cores.
 
 ## Blocks and files
 
