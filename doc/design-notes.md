@@ -91,7 +91,7 @@ costs 4 to 7 ms. Raising trtol to 7 for the bridges (`xtrtol`) roughly halved th
 the value at which the comparators' decisions stop quantizer runs, so the deck keeps ngspice's 1. With
 reltol 1e-4 a channel run took over 30 minutes with eight runs sharing the machine, which is signoff's
 default time-out for a run. The deck now sets reltol 1e-3, which moved the tt residual by 0.02 mV, and the
-channel benches allow 60 minutes a run.
+channel benches allow 45 minutes a run.
 
 **Open: time step too small in the first channel decision.** With reltol 1e-3 the channel run of tt
 sample 5 and the channel_swap run at ff_hot stop with a time step too small 31 to 34 ns into the first
