@@ -61,8 +61,8 @@ controller's Icarus bench (``make test``). Where the covering run does not exist
    * - R7
      - About 120 runs at the planned times would pass CI's time on two cores.
      - risks CI
-     - Not met. The channel deck holds about 830 PSP and r3_cmc devices, and a run takes 15 to 25 minutes
-       with eight to eleven runs sharing the 8-core machine, against the 3 minutes planned. A quantizer run
+     - Not met. The channel deck holds about 830 PSP and r3_cmc devices, and a run takes about 19 minutes at
+       tt and over 35 at ss_cold with eight to eleven runs sharing the 8-core machine, against the 3 minutes planned. A quantizer run
        takes about a minute under the same load. The controller strobes only on sample clocks, which took
        the channel run from about 400 to about 60 time points for each clock without a decision. CI
        prints its wall time.
@@ -95,8 +95,8 @@ controller's Icarus bench (``make test``). Where the covering run does not exist
      - A second channel bench exchanges the codes (105 LSB cathodic, 100 anodic) and holds its residual to
        the same 5 mV at every corner.
      - channel_swap bench, project row residual_swap at tt (2.48 mV, 44 push clocks); the ss_cold and
-       ff_hot runs are pending, since each takes 30 to 40 minutes and the ff_hot one stops with a time
-       step too small in its first decision; controller case ``ctrl_exchanged_codes``
+       ff_hot runs are pending, since the ss_cold run had not finished after 35 minutes under load and the
+       ff_hot one stops with a time step too small in its first decision; controller case ``ctrl_exchanged_codes``
    * - S3
      - A drawn quantizer judged only in the models configuration needs neither DRC nor LVS, and its
        threshold rows could pass on the schematic.

@@ -49,9 +49,9 @@ The untrimmed source/sink gain ratio of the IDAC read -1.07 to +0.53 % over 10 s
 
 ## Run time
 
-The channel deck holds about 830 PSP and r3_cmc devices. A channel run took about 19 minutes at tt and
-30 to 40 minutes at ss_cold with eight to eleven runs sharing the 8-core machine, against the 3 minutes
-planned. The whole `signoff run signoff/maystim.toml` was not run to its end this time, so its duration is
+The channel deck holds about 830 PSP and r3_cmc devices. A channel run took about 19 minutes at tt with eight to
+eleven runs sharing the 8-core machine, and the ss_cold runs had not finished after 35 minutes, against
+the 3 minutes planned. The whole `signoff run signoff/maystim.toml` was not run to its end this time, so its duration is
 not recorded here. From the runs above it takes over an hour on 8 cores, so it would not fit CI's two
 hours on a machine with two cores.
 
