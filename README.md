@@ -33,7 +33,7 @@ signoff/pending lists every row that is not met or not built, with its reason.
 | row | limit | figure | run |
 |---|---|---|---|
 | residual_typical | at most 5 mV | 2.68 mV (start 10.4 mV, 47 pull clocks, no push) | `signoff sim signoff/maystim.toml channel` |
-| residual_corners | at most 5 mV, every corner, 5 samples | tt samples 1 to 4: 1.62 to 2.79 mV; tt sample 5 stops with a time step too small in its first decision (pending) | `signoff sim signoff/maystim.toml channel` |
+| residual_corners | at most 5 mV, every corner, 5 samples | tt samples 1 to 4: 1.62 to 2.79 mV; ff_hot samples 1 to 3: 1.52 to 2.87 mV; tt sample 5 stops with a time step too small in its first decision; the ss_cold samples had not finished after 40 minutes (pending) | `signoff sim signoff/maystim.toml channel` |
 | residual_swap (project row) | at most 5 mV, at tt; ss_cold and ff_hot pending | 2.48 mV at tt (start -9.6 mV, 44 push clocks, no pull); the ff_hot run stops in its first decision | `signoff sim signoff/maystim.toml channel_swap` |
 | threshold_error_up, sp, sn, un | within +-2 mV, mean +- 3 sigma of 20 samples | worst 1.45 mV (UP at ff_hot); tt 1.34, ss_cold 1.29 | `signoff sim signoff/maystim.toml quantizer --corner C` |
 | threshold_error stretch rows | within +-1.2 mV | missed at every corner (worst 1.45 mV); stretch rows gate nothing | same runs |
@@ -50,8 +50,9 @@ The untrimmed source/sink gain ratio of the IDAC read -1.07 to +0.53 % over 10 s
 ## Run time
 
 The channel deck holds about 830 PSP and r3_cmc devices. A channel run took about 19 minutes at tt with eight to
-eleven runs sharing the 8-core machine, and the ss_cold runs had not finished after 35 minutes, against
-the 3 minutes planned. The whole `signoff run signoff/maystim.toml` was not run to its end this time, so its duration is
+eleven runs sharing the 8-core machine, an ff_hot run about 20 minutes, and the ss_cold runs had not
+finished after 40 minutes, against the 3 minutes planned. In CI the 45-minute limit a run may stop the
+ss_cold samples, which leaves residual_corners open as listed. The whole `signoff run signoff/maystim.toml` was not run to its end this time, so its duration is
 not recorded here. From the runs above it takes over an hour on 8 cores, so it would not fit CI's two
 hours on a machine with two cores.
 
