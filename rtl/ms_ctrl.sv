@@ -106,7 +106,6 @@ module ms_ctrl (
 
   // Registered outputs
   logic               strobe_enable, strobe_enable_next;
-  logic               observe, observe_next;
   logic        [7:0]  d_next;
   logic               en_c_next, en_a_next, push_next, pull_out_next;
   logic        [3:0]  b_next;
@@ -326,8 +325,7 @@ module ms_ctrl (
     b_next = (recovering_next || calibrating_next) ? FULL_BALANCE : BAL_CODE;
 
     strobe_enable_next = state_next == SAMPLE;
-    observe_next       = state_next == SAMPLE;
-    safe_next          = observe ? !outside_safe : SAFE;
+    safe_next          = strobe_enable ? !outside_safe : SAFE;
     busy_next          = !(state_next == IDLE || state_next == HALT);
   end
 
@@ -349,7 +347,6 @@ module ms_ctrl (
       quotient      <= 5'd0;
       negative      <= 1'b0;
       strobe_enable <= 1'b0;
-      observe       <= 1'b0;
       D             <= 8'd0;
       EN_C          <= 1'b0;
       EN_A          <= 1'b0;
@@ -378,7 +375,6 @@ module ms_ctrl (
       quotient      <= quotient_next;
       negative      <= negative_next;
       strobe_enable <= strobe_enable_next;
-      observe       <= observe_next;
       D             <= d_next;
       EN_C          <= en_c_next;
       EN_A          <= en_a_next;
