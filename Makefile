@@ -10,7 +10,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/ms_ctrl.sv rtl/ms_ctrl_cosim.sv
 
-.PHONY: all netlists cosim proof test check signoff clean
+.PHONY: all netlists cosim proof test check signoff crossings clean
 
 all: netlists cosim proof
 
@@ -42,6 +42,20 @@ signoff: netlists cosim
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# Each block's shortest bench at the crossings of the ranges, outside CI; doc/crossings.md records them.
+CROSSING_CORNERS := ss_hot_low ff_hot_low ss_cold_rc_low ff_hot_rc_high
+CROSSING_BENCHES := quantizer idac baldac ls ladder_loop rest
+
+crossings: netlists cosim
+	@mkdir -p $(BUILD)/crossings
+	@printf '%s\n' $(CROSSING_BENCHES) | xargs -P 3 -I{} sh -c \
+	  'for corner in $(CROSSING_CORNERS); do \
+	     echo "crossings: {} at $$corner"; \
+	     signoff sim tb/crossings.toml {} --corner $$corner --samples 0 > $(BUILD)/crossings/{}.$$corner.log 2>&1 \
+	       || echo "crossings: {} at $$corner did not finish, see $(BUILD)/crossings/{}.$$corner.log"; \
+	   done'
+	@grep -h "^row" $(BUILD)/crossings/*.log
 
 clean:
 	rm -rf $(BUILD)

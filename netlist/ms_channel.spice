@@ -9,7 +9,7 @@
 + COUNT_6 COUNT_5 COUNT_4 COUNT_3 COUNT_2 COUNT_1 COUNT_0 SAFE CAL_DONE BUSY FAULT
 
 * controller inputs
-abridge_in [ RST_N CLK STIM CAL_EN up sp sn un CATH_CODE_7 CATH_CODE_6 CATH_CODE_5 CATH_CODE_4 CATH_CODE_3 CATH_CODE_2 CATH_CODE_1 CATH_CODE_0 ANOD_CODE_7 ANOD_CODE_6 ANOD_CODE_5 ANOD_CODE_4 ANOD_CODE_3 ANOD_CODE_2 ANOD_CODE_1 ANOD_CODE_0 PW_7 PW_6 PW_5 PW_4 PW_3 PW_2 PW_1 PW_0 IPG_7 IPG_6 IPG_5 IPG_4 IPG_3 IPG_2 IPG_1 IPG_0 BAL_CODE_3 BAL_CODE_2 BAL_CODE_1 BAL_CODE_0 BURST_3 BURST_2 BURST_1 BURST_0 ]
+abridge_in [ RST_N CLK STIM CAL_EN up_l sp_l sn_l un_l CATH_CODE_7 CATH_CODE_6 CATH_CODE_5 CATH_CODE_4 CATH_CODE_3 CATH_CODE_2 CATH_CODE_1 CATH_CODE_0 ANOD_CODE_7 ANOD_CODE_6 ANOD_CODE_5 ANOD_CODE_4 ANOD_CODE_3 ANOD_CODE_2 ANOD_CODE_1 ANOD_CODE_0 PW_7 PW_6 PW_5 PW_4 PW_3 PW_2 PW_1 PW_0 IPG_7 IPG_6 IPG_5 IPG_4 IPG_3 IPG_2 IPG_1 IPG_0 BAL_CODE_3 BAL_CODE_2 BAL_CODE_1 BAL_CODE_0 BURST_3 BURST_2 BURST_1 BURST_0 ]
 + [ d_rst_n d_clk d_stim d_cal_en d_up d_sp d_sn d_un d_cath_code_7 d_cath_code_6 d_cath_code_5 d_cath_code_4 d_cath_code_3 d_cath_code_2 d_cath_code_1 d_cath_code_0 d_anod_code_7 d_anod_code_6 d_anod_code_5 d_anod_code_4 d_anod_code_3 d_anod_code_2 d_anod_code_1 d_anod_code_0 d_pw_7 d_pw_6 d_pw_5 d_pw_4 d_pw_3 d_pw_2 d_pw_1 d_pw_0 d_ipg_7 d_ipg_6 d_ipg_5 d_ipg_4 d_ipg_3 d_ipg_2 d_ipg_1 d_ipg_0 d_bal_code_3 d_bal_code_2 d_bal_code_1 d_bal_code_0 d_burst_3 d_burst_2 d_burst_1 d_burst_0 ] ms_adc_vddl
 
 * controller, co-simulated
@@ -37,6 +37,16 @@ xbuf_b_0 b_0_l a_b_0 VDDL VSS sg13g2_buf_1
 xbuf_push push_l a_push VDDL VSS sg13g2_buf_1
 xbuf_pull pull_l a_pull VDDL VSS sg13g2_buf_1
 xbuf_strobe strobe_l a_strobe VDDL VSS sg13g2_buf_1
+
+* comparator outputs into the controller's input cells
+xbuf_up up_l up VDDL VSS sg13g2_buf_1
+xbuf_sp sp_l sp VDDL VSS sg13g2_buf_1
+xbuf_sn sn_l sn VDDL VSS sg13g2_buf_1
+xbuf_un un_l un VDDL VSS sg13g2_buf_1
+xc_up up VSS cparasitic C=10f
+xc_sp sp VSS cparasitic C=10f
+xc_sn sn VSS cparasitic C=10f
+xc_un un VSS cparasitic C=10f
 
 * status outputs
 abridge_st [ q_trim_8 q_trim_7 q_trim_6 q_trim_5 q_trim_4 q_trim_3 q_trim_2 q_trim_1 q_trim_0 q_count_11 q_count_10 q_count_9 q_count_8 q_count_7 q_count_6 q_count_5 q_count_4 q_count_3 q_count_2 q_count_1 q_count_0 q_safe q_cal_done q_busy q_fault ]

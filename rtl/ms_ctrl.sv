@@ -40,7 +40,9 @@ module ms_ctrl (
   localparam logic [10:0] CAL_DIVISOR    = 11'd50;
   localparam logic [10:0] CAL_HALF       = 11'd25;
   localparam logic [14:0] LOOP_LIMIT     = 15'd1000;
-  localparam logic [14:0] RECOVERY_LIMIT = 15'd16384;
+  // The largest phase (code 255 for 255 clocks, cathodic gain 5 % high) needs 18,967 clocks at a
+  // balancing current 10 % low, so the recovery limit leaves room down to 11 uA.
+  localparam logic [14:0] RECOVERY_LIMIT = 15'd24576;
   localparam logic [3:0]  FULL_BALANCE   = 4'd15;
 
   typedef enum logic [3:0] {
@@ -71,9 +73,11 @@ module ms_ctrl (
   logic [1:0] stim_sync, cal_en_sync;
   logic       stim, cal_en;
 
+  // STIM reads as high until it has been seen low after reset, so a request held through reset
+  // never fires a pulse.
   always_ff @(posedge CLK or negedge reset_n) begin
     if (!reset_n) begin
-      stim_sync   <= 2'b00;
+      stim_sync   <= 2'b11;
       cal_en_sync <= 2'b00;
     end else begin
       stim_sync   <= {stim_sync[0], STIM};
@@ -339,7 +343,7 @@ module ms_ctrl (
       burst_index   <= 3'd0;
       recovering    <= 1'b1;
       calibrating   <= 1'b0;
-      armed         <= 1'b1;
+      armed         <= 1'b0;
       pull          <= 1'b0;
       clocks        <= 15'd0;
       tally         <= 12'sd0;

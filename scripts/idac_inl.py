@@ -6,7 +6,8 @@ import sys
 
 ARRAYS = ("sink", "source")
 STEP_CODES = tuple(2 ** bits - 1 for bits in range(9))
-KEYS = tuple(f"c{code}" for code in STEP_CODES) + ("max", "min")
+MSB_CODE = 128
+KEYS = tuple(f"c{code}" for code in STEP_CODES) + (f"c{MSB_CODE}", "max", "min")
 FULL_SCALE = 255
 
 
@@ -18,6 +19,7 @@ def read_currents(path):
     """Return {array: {key: amperes}} from the lines 'ARRAY_KEY = VALUE' that the idac deck prints.
 
     KEY is cN for code N held at 1.65 V, max and min for the extremes of the sweep at code 255.
+    Code 128 is held alone, the MSB without the bits below it.
     """
     try:
         with open(path) as handle:
@@ -67,18 +69,32 @@ def endpoint_inl(currents):
     The deck turns the bits on one at a time (codes 0, 1, 3, 7 ... 255), so each bit
     current is the step it adds. Superposed bit currents make the INL odd about
     mid-scale (INL(255 - c) = -INL(c)), so the sign returned is that of the lower
-    code of the worst pair.
+    code of the worst pair. Code 128 takes its own measured current, because the
+    MSB alone sees other gate and cascode lines than with every bit on.
     """
-    steps = [currents[f"c{code}"] for code in STEP_CODES]
-    weights = [high - low for low, high in zip(steps, steps[1:])]
-    if min(weights) <= 0:
-        raise InputError(f"bit currents {weights} include one that is not positive")
+    weights = bit_currents(currents)
     lsb = sum(weights) / FULL_SCALE
     inl = []
     for code in range(FULL_SCALE + 1):
         output = sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)
+        if code == MSB_CODE:
+            output = currents[f"c{MSB_CODE}"] - currents["c0"]
         inl.append(output / lsb - code)
     return signed_worst(inl)
+
+
+def bit_currents(currents):
+    steps = [currents[f"c{code}"] for code in STEP_CODES]
+    weights = [high - low for low, high in zip(steps, steps[1:])]
+    if min(weights) <= 0:
+        raise InputError(f"bit currents {weights} include one that is not positive")
+    return weights
+
+
+def superposition_lsb(currents):
+    """Codes 127 and 128, each measured, less code 255, in LSB."""
+    lsb = sum(bit_currents(currents)) / FULL_SCALE
+    return (currents["c127"] + currents[f"c{MSB_CODE}"] - currents["c0"] - currents["c255"]) / lsb
 
 
 def compliance_pct(hold, highest, lowest):
@@ -97,6 +113,7 @@ def main(argv):
     try:
         currents = read_currents(path)
         inl = [endpoint_inl(currents[array]) for array in ARRAYS]
+        superposition = [superposition_lsb(currents[array]) for array in ARRAYS]
     except InputError as error:
         print(f"idac_inl: {error}", file=sys.stderr)
         return 1
@@ -104,6 +121,8 @@ def main(argv):
     # report sink first, then source
     for value in inl:
         print(f"inl_lsb = {value:.6g}")
+    for value in superposition:
+        print(f"superposition_lsb = {value:.6g}")
     for array in ARRAYS:
         values = currents[array]
         print(f"compliance_pct = {compliance_pct(values['c255'], values['max'], values['min']):.6g}")

@@ -11,8 +11,10 @@ rvmid vmid_src vmid 10
 ibias_src vddh ibias 10u
 rbias_leak vddh ibias 100meg
 
-* clock through a kit buffer, 2 ns edges
-vclk clk_src 0 pulse(0 {vddl} 0.5u 2n 2n 498n 1u)
+* clock squared by a kit buffer
+* A sine has no breakpoints, where a pulse source puts one on each corner of every edge. The
+* buffer's two stages still give the controller edges of about 1 ns, rising at 0.5 us + k.
+vclk clk_src 0 sin({vddl/2} {vddl/2} 1meg 0 0 -180)
 rclk clk_src clk_in 1k
 xclk clk clk_in vddl 0 sg13g2_buf_1
 

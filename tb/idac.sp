@@ -13,19 +13,20 @@ xbal_diode_n in_bal in_bal 0 0 sg13_hv_nmos w=1u l=2u ng=1
 xbal_diode_p ip_bal ip_bal vddh vddh sg13_hv_pmos w=2u l=2u ng=1
 xquant_diode ip_q ip_q vddh vddh sg13_hv_pmos w=8u l=4u ng=1
 
-* Each array runs for one 190 us period. The bits turn on one at a time, LSB first,
+* Each array runs for one 210 us period. The bits turn on one at a time, LSB first,
 * every 16 us (codes 0, 1, 3, 7 ... 255), so each step adds one bit current. Code 255
-* is then held while ELEC is swept from 0.9 to 2.2 V. Edges are 20 ns.
-vd0_src d0_src 0 pwl(0 0 20u 0 20.02u {vddl} 189.98u {vddl} 190u 0) r=0
-vd1_src d1_src 0 pwl(0 0 36u 0 36.02u {vddl} 189.98u {vddl} 190u 0) r=0
-vd2_src d2_src 0 pwl(0 0 52u 0 52.02u {vddl} 189.98u {vddl} 190u 0) r=0
-vd3_src d3_src 0 pwl(0 0 68u 0 68.02u {vddl} 189.98u {vddl} 190u 0) r=0
-vd4_src d4_src 0 pwl(0 0 84u 0 84.02u {vddl} 189.98u {vddl} 190u 0) r=0
-vd5_src d5_src 0 pwl(0 0 100u 0 100.02u {vddl} 189.98u {vddl} 190u 0) r=0
-vd6_src d6_src 0 pwl(0 0 116u 0 116.02u {vddl} 189.98u {vddl} 190u 0) r=0
-vd7_src d7_src 0 pwl(0 0 132u 0 132.02u {vddl} 189.98u {vddl} 190u 0) r=0
-ven_c_src en_c_src 0 pwl(0 0 5u 0 5.02u {vddl} 189.98u {vddl} 190u 0)
-ven_a_src en_a_src 0 pwl(0 0 195u 0 195.02u {vddl} 379.98u {vddl} 380u 0)
+* is then held while ELEC is swept from 0.9 to 2.2 V, and at 190 us the lower seven bits
+* turn off, leaving code 128 alone until 206 us. Edges are 20 ns.
+vd0_src d0_src 0 pwl(0 0 20u 0 20.02u {vddl} 189.98u {vddl} 190u 0 210u 0) r=0
+vd1_src d1_src 0 pwl(0 0 36u 0 36.02u {vddl} 189.98u {vddl} 190u 0 210u 0) r=0
+vd2_src d2_src 0 pwl(0 0 52u 0 52.02u {vddl} 189.98u {vddl} 190u 0 210u 0) r=0
+vd3_src d3_src 0 pwl(0 0 68u 0 68.02u {vddl} 189.98u {vddl} 190u 0 210u 0) r=0
+vd4_src d4_src 0 pwl(0 0 84u 0 84.02u {vddl} 189.98u {vddl} 190u 0 210u 0) r=0
+vd5_src d5_src 0 pwl(0 0 100u 0 100.02u {vddl} 189.98u {vddl} 190u 0 210u 0) r=0
+vd6_src d6_src 0 pwl(0 0 116u 0 116.02u {vddl} 189.98u {vddl} 190u 0 210u 0) r=0
+vd7_src d7_src 0 pwl(0 0 132u 0 132.02u {vddl} 205.98u {vddl} 206u 0 210u 0) r=0
+ven_c_src en_c_src 0 pwl(0 0 5u 0 5.02u {vddl} 205.98u {vddl} 206u 0)
+ven_a_src en_a_src 0 pwl(0 0 215u 0 215.02u {vddl} 415.98u {vddl} 416u 0)
 
 * controller outputs through their source impedance into the level shifters
 rd0 d0_src d0_l 1k
@@ -50,7 +51,7 @@ xls_en_c en_c_l en_c en_cb vddh vddl 0 ms_ls
 xls_en_a en_a_l en_a en_ab vddh vddl 0 ms_ls
 
 * electrode held through 10 Ohm, swept after code 255 has settled
-velec elec_src 0 pwl(0 1.65 148u 1.65 151u 0.9 154u 0.9 184u 2.2 187u 1.65 190u 1.65) r=0
+velec elec_src 0 pwl(0 1.65 148u 1.65 151u 0.9 154u 0.9 184u 2.2 187u 1.65 210u 1.65) r=0
 relec elec_src elec 10
 
 xdut elec in_idac ip_idac d0 d1 d2 d3 d4 d5 d6 d7 d0b d1b d2b d3b d4b d5b d6b d7b
@@ -60,7 +61,7 @@ xdut elec in_idac ip_idac d0 d1 d2 d3 d4 d5 d6 d7 d0b d1b d2b d3b d4b d5b d6b d7
 * level-shifter flip is long enough for Newton to diverge in some mismatch samples, and
 * the run then stops with 'timestep too small'.
 .option trtol=1
-.tran 50n 380u 0 0.5u
+.tran 50n 420u 0 0.5u
 .save i(velec)
 
 .control
@@ -81,22 +82,24 @@ meas tran sink_c63 avg isink from=113u to=116u
 meas tran sink_c127 avg isink from=129u to=132u
 meas tran sink_c255 avg isink from=145u to=148u
 meas tran sink_max max isink from=154u to=184u
+meas tran sink_c128 avg isink from=203u to=206u
 meas tran sink_min min isink from=154u to=184u
-meas tran source_c0 avg isource from=207u to=210u
-meas tran source_c1 avg isource from=223u to=226u
-meas tran source_c3 avg isource from=239u to=242u
-meas tran source_c7 avg isource from=255u to=258u
-meas tran source_c15 avg isource from=271u to=274u
-meas tran source_c31 avg isource from=287u to=290u
-meas tran source_c63 avg isource from=303u to=306u
-meas tran source_c127 avg isource from=319u to=322u
-meas tran source_c255 avg isource from=335u to=338u
-meas tran source_max max isource from=344u to=374u
-meas tran source_min min isource from=344u to=374u
+meas tran source_c0 avg isource from=227u to=230u
+meas tran source_c1 avg isource from=243u to=246u
+meas tran source_c3 avg isource from=259u to=262u
+meas tran source_c7 avg isource from=275u to=278u
+meas tran source_c15 avg isource from=291u to=294u
+meas tran source_c31 avg isource from=307u to=310u
+meas tran source_c63 avg isource from=323u to=326u
+meas tran source_c127 avg isource from=339u to=342u
+meas tran source_c255 avg isource from=355u to=358u
+meas tran source_max max isource from=364u to=394u
+meas tran source_c128 avg isource from=413u to=416u
+meas tran source_min min isource from=364u to=394u
 
 * hand the currents to the INL script only from a transient that reached its end
 let tend = time[length(time) - 1]
-if tend < 379.9u
+if tend < 419.9u
   echo "idac: the transient stopped at $&tend s"
 else
   print sink_c0 > idac_currents.txt
@@ -107,6 +110,7 @@ else
   print sink_c31 >> idac_currents.txt
   print sink_c63 >> idac_currents.txt
   print sink_c127 >> idac_currents.txt
+  print sink_c128 >> idac_currents.txt
   print sink_c255 >> idac_currents.txt
   print sink_max >> idac_currents.txt
   print sink_min >> idac_currents.txt
@@ -118,6 +122,7 @@ else
   print source_c31 >> idac_currents.txt
   print source_c63 >> idac_currents.txt
   print source_c127 >> idac_currents.txt
+  print source_c128 >> idac_currents.txt
   print source_c255 >> idac_currents.txt
   print source_max >> idac_currents.txt
   print source_min >> idac_currents.txt

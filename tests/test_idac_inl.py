@@ -24,9 +24,9 @@ def run_script(case):
     return result, figures
 
 
-def steps(weights):
-    """Currents at codes 0, 1, 3, 7 ... 255 for the given bit currents, LSB first."""
-    currents = {"c0": 0.0, "max": 1.0, "min": 1.0}
+def steps(weights, msb_alone=None):
+    """Currents at codes 0, 1, 3, 7 ... 255 and 128 for the given bit currents, LSB first."""
+    currents = {"c0": 0.0, "max": 1.0, "min": 1.0, "c128": weights[7] if msb_alone is None else msb_alone}
     total = 0.0
     for bit, weight in enumerate(weights):
         total += weight
@@ -57,6 +57,26 @@ def test_msb_one_percent_high_reads_at_code_127():
     expected = 508e-6 * 255 / (508e-6 + 512e-6 * 1.01) - 127
     assert expected == pytest.approx(-0.6343, abs=1e-4)
     assert idac_inl.endpoint_inl(steps(weights)) == pytest.approx(expected, abs=1e-9)
+
+
+def test_worst_code_between_simulated_codes():
+    # Alternate bits 1 and 2 uA off make code 85 (0101 0101) worst, at +5 uA or 1.25 LSB,
+    # while no simulated code (1, 3, 7 ... 255) reads beyond 0.5 LSB.
+    errors = [1e-6, -1e-6, 1e-6, -1e-6, 1e-6, -1e-6, 2e-6, -2e-6]
+    weights = [ideal + error for ideal, error in zip(IDEAL, errors)]
+    assert idac_inl.endpoint_inl(steps(weights)) == pytest.approx(1.25, abs=1e-9)
+
+
+def test_msb_alone_enters_the_inl():
+    currents = steps(IDEAL, msb_alone=512e-6 + 6e-6)
+    assert idac_inl.endpoint_inl(currents) == pytest.approx(1.5, abs=1e-9)
+    assert idac_inl.superposition_lsb(currents) == pytest.approx(1.5, abs=1e-9)
+
+
+def test_msb_alone_low_reads_negative():
+    currents = steps(IDEAL, msb_alone=512e-6 - 2e-6)
+    assert idac_inl.endpoint_inl(currents) == pytest.approx(-0.5, abs=1e-9)
+    assert idac_inl.superposition_lsb(currents) == pytest.approx(-0.5, abs=1e-9)
 
 
 def test_compliance_known_answer():
@@ -94,6 +114,7 @@ def test_script_on_ideal_case():
     assert figures["compliance_pct"] == pytest.approx([3.0, 3.0])
     assert figures["full_scale_ma"] == pytest.approx([1.02, 1.02])
     assert figures["gain_ratio_pct"] == pytest.approx([0.0], abs=1e-9)
+    assert figures["superposition_lsb"] == pytest.approx([0, 0], abs=1e-9)
 
 
 def test_script_on_lsb_errors_case():

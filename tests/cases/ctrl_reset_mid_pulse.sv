@@ -71,22 +71,22 @@ module ctrl_case;
     join
     bench.check(held_mv < -2590.0, $sformatf("about -2600 mV left on the electrode (%0.1f)", held_mv));
     bench.clear_log();
-    bench.wait_idle(20000, "recovery from the largest phase");
+    bench.wait_idle(30000, "recovery from the largest phase");
     bench.check(bench.fault === 1'b0, "no FAULT");
-    bench.check(bench.clocks_of("U") > 16000 && bench.clocks_of("U") <= 16384,
-                $sformatf("recovery pushes %0d clocks, within 16384", bench.clocks_of("U")));
+    bench.check(bench.clocks_of("U") > 16000 && bench.clocks_of("U") <= 24576,
+                $sformatf("recovery pushes %0d clocks, within 24576", bench.clocks_of("U")));
     bench.check(bench.residue_mv() < 2.5 && bench.residue_mv() > -2.5,
                 $sformatf("residue %0.3f mV inside the safe window", bench.residue_mv()));
 
     // Exceed the recovery limit with a charge no phase can leave
     bench.rst_n = 1'b0;
-    bench.set_residue_mv(-3000.0);
+    bench.set_residue_mv(-4500.0);
     bench.clear_log();
     #(2300);
     bench.rst_n = 1'b1;
-    bench.wait_idle(20000, "recovery from -3000 mV");
+    bench.wait_idle(30000, "recovery from -4500 mV");
     bench.check(bench.fault === 1'b1, "FAULT set");
-    bench.check(bench.clocks_of("U") == 16384, $sformatf("exactly 16384 recovery clocks (%0d)", bench.clocks_of("U")));
+    bench.check(bench.clocks_of("U") == 24576, $sformatf("exactly 24576 recovery clocks (%0d)", bench.clocks_of("U")));
     bench.check(bench.count == 0, $sformatf("nothing counted (COUNT %0d)", bench.count));
 
     bench.end_case();
