@@ -10,9 +10,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/ms_ctrl.sv rtl/ms_ctrl_cosim.sv
 
-.PHONY: all netlists cosim proof test check signoff crossings clean
+.PHONY: all netlists cosim layout proof test check signoff crossings clean
 
-all: netlists cosim proof
+all: netlists cosim layout proof
 
 netlists: $(NETLISTS)
 
@@ -29,6 +29,17 @@ $(BUILD)/ms_ctrl.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $(RTL)
 
+# Magic draws the quantizer with the kit's generators, then KLayout adds EXTBlock and renders the PNG.
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
+LAYOUT := $(BUILD)/layout/ms_quantizer.gds $(BUILD)/layout/ms_ladder.gds
+
+layout: $(LAYOUT)
+
+$(LAYOUT) &: layout/quantizer.tcl layout/finish.py
+	@mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/quantizer.tcl </dev/null >$(BUILD)/layout/magic.log
+	$(KLAYOUT_PYTHON) layout/finish.py
+
 proof: netlists cosim
 	signoff sim signoff/maystim.toml channel --corner tt --samples 0
 
@@ -37,7 +48,7 @@ test: netlists cosim
 
 check: test signoff
 
-signoff: netlists cosim
+signoff: netlists cosim layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -104,3 +104,56 @@ controller's Icarus bench (``make test``). Where the covering run does not exist
      - Not built yet. The quantizer's layout gets a configuration of kind analog of its own, with the
        threshold rows judged on its extracted netlist.
      - pending until the layout is drawn
+
+Review of the first cut
+-----------------------
+
+The first cut, with every block as transistors and the proof pulse balanced at tt, was reviewed by reading
+its netlists, benches, controller and logs and by short runs. Findings C1 to C14 follow in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - C7
+     - A STIM held high through a reset fired a pulse after the recovery, and with CAL_EN one more pulse
+       right after CAL_DONE, because the pulse request was armed at reset.
+     - safety, no row
+     - ms_ctrl resets ``armed`` low and its STIM synchronizer high, so a request fires only after STIM has
+       been seen low since reset.
+     - controller case ``ctrl_stim_held_reset`` (it fails on the previous controller with one pulse after
+       reset and nine pulses for two bursts)
+   * - C8
+     - The recovery limit of 16,384 clocks covered the largest phase with 0.9 % margin, so a balancing
+       current 2 % low raised FAULT with -32 mV left.
+     - safety, no row
+     - RECOVERY_LIMIT is 24,576 clocks. The largest phase with the cathodic gain 5 % high needs 18,967
+       clocks at a balancing current 10 % low, and the limit holds down to about 11 uA.
+     - controller case ``ctrl_recovery_weak_balance`` (14.4 uA, cathodic gain 1.05, recovered without
+       FAULT); ``ctrl_reset_mid_pulse`` checks that FAULT rises at exactly 24,576 clocks
+   * - C10
+     - The INL was built from nine simulated codes and the tests passed when the script evaluated only
+       those. Code 128 alone was never simulated.
+     - minor
+     - The idac bench holds code 128 alone after the compliance sweep in each array, the INL takes code
+       128 from that current, and the script prints ``superposition_lsb``, codes 127 and 128 less code 255.
+     - idac bench (at tt, schematic: superposition -0.43 and -0.37 LSB, sink and source); tests
+       ``test_worst_code_between_simulated_codes`` (worst at code 85) and ``test_msb_alone_enters_the_inl``
+   * - C12
+     - The d_cosim map test checked a retyped copy of the bit order, so a reordered node list in
+       ms_channel.spice showed only in a 20-minute channel run.
+     - minor
+     - tests/test_cosim_map.py reads the A-device and bridge node lists from netlist/ms_channel.spice
+       and compares them with the port map of rtl/ms_ctrl_cosim.sv.
+     - ``make test``, with cases for a reordered list, swapped wrapper bits and a missing device
+   * - C13
+     - Six generated files under build/ were tracked, numpy was installed but never imported, and a table
+       row claimed every corner for a row run at tt.
+     - minor
+     - build/ is untracked, .ci/run installs pytest alone, and each table row states the corners it runs.
+     - CI on a fresh clone

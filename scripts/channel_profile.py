@@ -164,8 +164,9 @@ def main(argv):
         (work / "profile.sp").write_text(deck)
         print(f"channel_profile: running {work / 'profile.sp'}", flush=True)
         environment = dict(os.environ, SPICE_USERINIT_DIR=str(init_folder))
-        with open(work / "profile.log", "w") as log:
-            ran = subprocess.run(["ngspice", "-b", "profile.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT,
+        # Keep stderr apart: ngspice's stop messages on it would split the counter lines.
+        with open(work / "profile.log", "w") as log, open(work / "profile.err", "w") as errors:
+            ran = subprocess.run(["ngspice", "-b", "profile.sp"], cwd=work, stdout=log, stderr=errors,
                                  env=environment)
         if ran.returncode != 0:
             raise ProfileError(f"ngspice exited with {ran.returncode}, see {work / 'profile.log'}")

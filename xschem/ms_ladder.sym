@@ -8,8 +8,11 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 360 {}
-T {@symname} -70 365 0 0 0.25 0.25 {}
+L 4 -80 -20 80 -20 {}
+L 4 80 -20 80 260 {}
+L 4 80 260 -80 260 {}
+L 4 -80 260 -80 -20 {}
+T {@symname} -70 265 0 0 0.25 0.25 {}
 T {@name} -70 -35 0 0 0.25 0.25 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=IP_Q dir=inout}
 L 4 -100 0 -80 0 {}
@@ -23,45 +26,45 @@ T {RTOP} -75 34 0 0 0.15 0.15 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=FB dir=in}
 L 4 -100 60 -80 60 {}
 T {FB} -75 54 0 0 0.15 0.15 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=SS0 dir=in}
-L 4 -100 80 -80 80 {}
-T {SS0} -75 74 0 0 0.15 0.15 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=SS1 dir=in}
+B 5 -102.5 97.5 -97.5 102.5 {name=SS0 dir=in}
 L 4 -100 100 -80 100 {}
-T {SS1} -75 94 0 0 0.15 0.15 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=US0 dir=in}
+T {SS0} -75 94 0 0 0.15 0.15 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=SS1 dir=in}
 L 4 -100 120 -80 120 {}
-T {US0} -75 114 0 0 0.15 0.15 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=US1 dir=in}
+T {SS1} -75 114 0 0 0.15 0.15 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=US0 dir=in}
 L 4 -100 140 -80 140 {}
-T {US1} -75 134 0 0 0.15 0.15 {}
-B 5 -102.5 157.5 -97.5 162.5 {name=SS0B dir=in}
+T {US0} -75 134 0 0 0.15 0.15 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=US1 dir=in}
 L 4 -100 160 -80 160 {}
-T {SS0B} -75 154 0 0 0.15 0.15 {}
-B 5 -102.5 177.5 -97.5 182.5 {name=SS1B dir=in}
+T {US1} -75 154 0 0 0.15 0.15 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=SS0B dir=in}
 L 4 -100 180 -80 180 {}
-T {SS1B} -75 174 0 0 0.15 0.15 {}
-B 5 -102.5 197.5 -97.5 202.5 {name=US0B dir=in}
+T {SS0B} -75 174 0 0 0.15 0.15 {}
+B 5 -102.5 197.5 -97.5 202.5 {name=SS1B dir=in}
 L 4 -100 200 -80 200 {}
-T {US0B} -75 194 0 0 0.15 0.15 {}
-B 5 -102.5 217.5 -97.5 222.5 {name=US1B dir=in}
+T {SS1B} -75 194 0 0 0.15 0.15 {}
+B 5 -102.5 217.5 -97.5 222.5 {name=US0B dir=in}
 L 4 -100 220 -80 220 {}
-T {US1B} -75 214 0 0 0.15 0.15 {}
-B 5 -102.5 237.5 -97.5 242.5 {name=TUP dir=out}
+T {US0B} -75 214 0 0 0.15 0.15 {}
+B 5 -102.5 237.5 -97.5 242.5 {name=US1B dir=in}
 L 4 -100 240 -80 240 {}
-T {TUP} -75 234 0 0 0.15 0.15 {}
-B 5 -102.5 257.5 -97.5 262.5 {name=TSP dir=out}
-L 4 -100 260 -80 260 {}
-T {TSP} -75 254 0 0 0.15 0.15 {}
-B 5 -102.5 277.5 -97.5 282.5 {name=TSN dir=out}
-L 4 -100 280 -80 280 {}
-T {TSN} -75 274 0 0 0.15 0.15 {}
-B 5 -102.5 297.5 -97.5 302.5 {name=TUN dir=out}
-L 4 -100 300 -80 300 {}
-T {TUN} -75 294 0 0 0.15 0.15 {}
-B 5 -102.5 317.5 -97.5 322.5 {name=VDDH dir=inout}
-L 4 -100 320 -80 320 {}
-T {VDDH} -75 314 0 0 0.15 0.15 {}
-B 5 -102.5 337.5 -97.5 342.5 {name=VSS dir=inout}
-L 4 -100 340 -80 340 {}
-T {VSS} -75 334 0 0 0.15 0.15 {}
+T {US1B} -75 234 0 0 0.15 0.15 {}
+B 5 97.5 97.5 102.5 102.5 {name=TUP dir=out}
+L 4 80 100 100 100 {}
+T {TUP} 75 94 0 1 0.15 0.15 {}
+B 5 97.5 117.5 102.5 122.5 {name=TSP dir=out}
+L 4 80 120 100 120 {}
+T {TSP} 75 114 0 1 0.15 0.15 {}
+B 5 97.5 137.5 102.5 142.5 {name=TSN dir=out}
+L 4 80 140 100 140 {}
+T {TSN} 75 134 0 1 0.15 0.15 {}
+B 5 97.5 157.5 102.5 162.5 {name=TUN dir=out}
+L 4 80 160 100 160 {}
+T {TUN} 75 154 0 1 0.15 0.15 {}
+B 5 -2.5 -42.5 2.5 -37.5 {name=VDDH dir=inout}
+L 4 0 -40 0 -20 {}
+T {VDDH} 4 -16 0 0 0.15 0.15 {}
+B 5 -2.5 277.5 2.5 282.5 {name=VSS dir=inout}
+L 4 0 260 0 280 {}
+T {VSS} 4 246 0 0 0.15 0.15 {}

@@ -8,8 +8,11 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 400 {}
-T {@symname} -70 405 0 0 0.25 0.25 {}
+L 4 -80 -20 80 -20 {}
+L 4 80 -20 80 320 {}
+L 4 80 320 -80 320 {}
+L 4 -80 320 -80 -20 {}
+T {@symname} -70 325 0 0 0.25 0.25 {}
 T {@name} -70 -35 0 0 0.25 0.25 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=ELEC dir=in}
 L 4 -100 0 -80 0 {}
@@ -20,54 +23,54 @@ T {VMID} -75 14 0 0 0.15 0.15 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=IP_Q dir=inout}
 L 4 -100 40 -80 40 {}
 T {IP_Q} -75 34 0 0 0.15 0.15 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=STROBE dir=in}
-L 4 -100 60 -80 60 {}
-T {STROBE} -75 54 0 0 0.15 0.15 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=STROBEB dir=in}
+B 5 -102.5 77.5 -97.5 82.5 {name=STROBE dir=in}
 L 4 -100 80 -80 80 {}
-T {STROBEB} -75 74 0 0 0.15 0.15 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=SS0 dir=in}
+T {STROBE} -75 74 0 0 0.15 0.15 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=STROBEB dir=in}
 L 4 -100 100 -80 100 {}
-T {SS0} -75 94 0 0 0.15 0.15 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=SS1 dir=in}
-L 4 -100 120 -80 120 {}
-T {SS1} -75 114 0 0 0.15 0.15 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=US0 dir=in}
+T {STROBEB} -75 94 0 0 0.15 0.15 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=SS0 dir=in}
 L 4 -100 140 -80 140 {}
-T {US0} -75 134 0 0 0.15 0.15 {}
-B 5 -102.5 157.5 -97.5 162.5 {name=US1 dir=in}
+T {SS0} -75 134 0 0 0.15 0.15 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=SS1 dir=in}
 L 4 -100 160 -80 160 {}
-T {US1} -75 154 0 0 0.15 0.15 {}
-B 5 -102.5 177.5 -97.5 182.5 {name=SS0B dir=in}
+T {SS1} -75 154 0 0 0.15 0.15 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=US0 dir=in}
 L 4 -100 180 -80 180 {}
-T {SS0B} -75 174 0 0 0.15 0.15 {}
-B 5 -102.5 197.5 -97.5 202.5 {name=SS1B dir=in}
+T {US0} -75 174 0 0 0.15 0.15 {}
+B 5 -102.5 197.5 -97.5 202.5 {name=US1 dir=in}
 L 4 -100 200 -80 200 {}
-T {SS1B} -75 194 0 0 0.15 0.15 {}
-B 5 -102.5 217.5 -97.5 222.5 {name=US0B dir=in}
+T {US1} -75 194 0 0 0.15 0.15 {}
+B 5 -102.5 217.5 -97.5 222.5 {name=SS0B dir=in}
 L 4 -100 220 -80 220 {}
-T {US0B} -75 214 0 0 0.15 0.15 {}
-B 5 -102.5 237.5 -97.5 242.5 {name=US1B dir=in}
+T {SS0B} -75 214 0 0 0.15 0.15 {}
+B 5 -102.5 237.5 -97.5 242.5 {name=SS1B dir=in}
 L 4 -100 240 -80 240 {}
-T {US1B} -75 234 0 0 0.15 0.15 {}
-B 5 -102.5 257.5 -97.5 262.5 {name=UP dir=out}
+T {SS1B} -75 234 0 0 0.15 0.15 {}
+B 5 -102.5 257.5 -97.5 262.5 {name=US0B dir=in}
 L 4 -100 260 -80 260 {}
-T {UP} -75 254 0 0 0.15 0.15 {}
-B 5 -102.5 277.5 -97.5 282.5 {name=SP dir=out}
+T {US0B} -75 254 0 0 0.15 0.15 {}
+B 5 -102.5 277.5 -97.5 282.5 {name=US1B dir=in}
 L 4 -100 280 -80 280 {}
-T {SP} -75 274 0 0 0.15 0.15 {}
-B 5 -102.5 297.5 -97.5 302.5 {name=SN dir=out}
-L 4 -100 300 -80 300 {}
-T {SN} -75 294 0 0 0.15 0.15 {}
-B 5 -102.5 317.5 -97.5 322.5 {name=UN dir=out}
-L 4 -100 320 -80 320 {}
-T {UN} -75 314 0 0 0.15 0.15 {}
-B 5 -102.5 337.5 -97.5 342.5 {name=VDDH dir=inout}
-L 4 -100 340 -80 340 {}
-T {VDDH} -75 334 0 0 0.15 0.15 {}
-B 5 -102.5 357.5 -97.5 362.5 {name=VDDL dir=inout}
-L 4 -100 360 -80 360 {}
-T {VDDL} -75 354 0 0 0.15 0.15 {}
-B 5 -102.5 377.5 -97.5 382.5 {name=VSS dir=inout}
-L 4 -100 380 -80 380 {}
-T {VSS} -75 374 0 0 0.15 0.15 {}
+T {US1B} -75 274 0 0 0.15 0.15 {}
+B 5 97.5 97.5 102.5 102.5 {name=UP dir=out}
+L 4 80 100 100 100 {}
+T {UP} 75 94 0 1 0.15 0.15 {}
+B 5 97.5 117.5 102.5 122.5 {name=SP dir=out}
+L 4 80 120 100 120 {}
+T {SP} 75 114 0 1 0.15 0.15 {}
+B 5 97.5 137.5 102.5 142.5 {name=SN dir=out}
+L 4 80 140 100 140 {}
+T {SN} 75 134 0 1 0.15 0.15 {}
+B 5 97.5 157.5 102.5 162.5 {name=UN dir=out}
+L 4 80 160 100 160 {}
+T {UN} 75 154 0 1 0.15 0.15 {}
+B 5 -22.5 -42.5 -17.5 -37.5 {name=VDDH dir=inout}
+L 4 -20 -40 -20 -20 {}
+T {VDDH} -16 -16 0 0 0.15 0.15 {}
+B 5 17.5 -42.5 22.5 -37.5 {name=VDDL dir=inout}
+L 4 20 -40 20 -20 {}
+T {VDDL} 24 -16 0 0 0.15 0.15 {}
+B 5 -2.5 337.5 2.5 342.5 {name=VSS dir=inout}
+L 4 0 320 0 340 {}
+T {VSS} 4 306 0 0 0.15 0.15 {}
