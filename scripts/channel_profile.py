@@ -114,26 +114,37 @@ def read_controls(path):
 
 
 def classify(times, controls, clocks, vddl):
-    """Kind of each clock window, from the controls that were high during it."""
+    """Kind of each clock window, from the controls read a quarter period in (the DACs' enables)
+    and three quarters in (the strobe, during the clock's low phase)."""
     half = vddl / 2
     kinds = []
     for clock in range(clocks):
         start = (FIRST_EDGE_US + clock) * 1e-6
-        end = start + 1e-6
-        high = {name: False for name in CONTROLS}
-        for index, time in enumerate(times):
-            if start <= time < end:
-                for name in CONTROLS:
-                    high[name] = high[name] or controls[name][index] > half
-        if high["en_c_l"] or high["en_a_l"]:
+        level = {name: value_at(times, controls[name], start + 0.25e-6) for name in CONTROLS}
+        level["strobe_l"] = value_at(times, controls["strobe_l"], start + 0.75e-6)
+        if level["en_c_l"] > half or level["en_a_l"] > half:
             kinds.append("pulse")
-        elif high["push_l"] or high["pull_l"]:
+        elif level["push_l"] > half or level["pull_l"] > half:
             kinds.append("balance")
-        elif high["strobe_l"]:
+        elif level["strobe_l"] > half:
             kinds.append("sample")
         else:
             kinds.append("idle")
     return kinds
+
+
+def value_at(times, values, time):
+    """Value at the last saved point at or before time."""
+    if not times or time < times[0] or time > times[-1]:
+        raise ProfileError(f"no saved point at {time:.3g} s")
+    low, high = 0, len(times) - 1
+    while low < high:
+        middle = (low + high + 1) // 2
+        if times[middle] <= time:
+            low = middle
+        else:
+            high = middle - 1
+    return values[low]
 
 
 def summarise(kinds, clocks):
@@ -146,10 +157,26 @@ def summarise(kinds, clocks):
     return summary
 
 
+def run_profile(run_folder, work, init_folder, deck):
+    """Copy the run folder and simulate the profiling deck in the copy."""
+    shutil.rmtree(work, ignore_errors=True)
+    shutil.copytree(run_folder, work, symlinks=True, ignore=shutil.ignore_patterns("run.log*", "*.raw"))
+    (work / "profile.sp").write_text(deck)
+    print(f"channel_profile: running {work / 'profile.sp'}", flush=True)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(init_folder))
+
+    # Keep stderr apart: ngspice's stop messages on it would split the counter lines.
+    with open(work / "profile.log", "w") as log, open(work / "profile.err", "w") as errors:
+        ran = subprocess.run(["ngspice", "-b", "profile.sp"], cwd=work, stdout=log, stderr=errors, env=environment)
+    if ran.returncode != 0:
+        raise ProfileError(f"ngspice exited with {ran.returncode}, see {work / 'profile.log'}")
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="Profile a channel run folder left by signoff sim.")
     parser.add_argument("run_folder", help="for example build/signoff/maystim.sim.channel/spec/channel/tt")
     parser.add_argument("--clocks", type=int, default=268, help="clock windows to profile (default 268)")
+    parser.add_argument("--parse-only", action="store_true", help="read the profile folder of an earlier run again")
     args = parser.parse_args(argv[1:])
 
     run_folder = Path(args.run_folder).resolve()
@@ -159,17 +186,8 @@ def main(argv):
         deck = profile_deck((run_folder / "run.sp").read_text(), args.clocks)
         if not (init_folder / ".spiceinit").is_file():
             raise ProfileError(f"no .spiceinit in {init_folder}")
-        shutil.rmtree(work, ignore_errors=True)
-        shutil.copytree(run_folder, work, symlinks=True, ignore=shutil.ignore_patterns("run.log*", "*.raw"))
-        (work / "profile.sp").write_text(deck)
-        print(f"channel_profile: running {work / 'profile.sp'}", flush=True)
-        environment = dict(os.environ, SPICE_USERINIT_DIR=str(init_folder))
-        # Keep stderr apart: ngspice's stop messages on it would split the counter lines.
-        with open(work / "profile.log", "w") as log, open(work / "profile.err", "w") as errors:
-            ran = subprocess.run(["ngspice", "-b", "profile.sp"], cwd=work, stdout=log, stderr=errors,
-                                 env=environment)
-        if ran.returncode != 0:
-            raise ProfileError(f"ngspice exited with {ran.returncode}, see {work / 'profile.log'}")
+        if not args.parse_only:
+            run_profile(run_folder, work, init_folder, deck)
         records = read_counters((work / "profile.log").read_text())
         if len(records) != args.clocks:
             raise ProfileError(f"{len(records)} of {args.clocks} stops were reached")

@@ -46,10 +46,9 @@ xch vddh vddl 0 ibias vmid elec
 + count_11 count_10 count_9 count_8 count_7 count_6 count_5 count_4 count_3 count_2 count_1 count_0
 + safe cal_done busy fault ms_channel
 
-* A relative tolerance of 1e-3 moved the tt residual by 0.02 mV against 1e-4 and halves the run time.
-* trtol stays at the 1 that ngspice sets with XSPICE devices.
-.options reltol=1e-3
-
+* A relative tolerance of 1e-3 and the default truncation tolerance of 7, which ngspice drops to 1
+* when XSPICE devices are present, cut a clock of the pulse from 62 to 14 time points.
+.options reltol=1e-3 xtrtol=7
 
 .save v(vddl) v(elec) v(ecap) v(vmid) v(clk) v(xch.en_a_l) v(xch.push_l) v(xch.pull_l) v(xch.strobe_l) v(fault) i(vddh)
 .tran 200n {tstop}

@@ -78,3 +78,9 @@ def test_bad_controls_fail(case):
 def test_deck_without_control_fails():
     with pytest.raises(channel_profile.ProfileError, match="no .control"):
         channel_profile.profile_deck("title\n.param vddl=1.2\n.end\n", 2)
+
+
+def test_a_window_outside_the_saved_points_fails():
+    times, controls = channel_profile.read_controls(CASES / "profile_controls_pulse_sample_balance.txt")
+    with pytest.raises(channel_profile.ProfileError, match="no saved point"):
+        channel_profile.classify(times, controls, 4, 1.2)
