@@ -9,7 +9,7 @@ ibias_src vddh ibias 10u
 xbias ibias in_idac ip_idac in_bal ip_bal ip_q vddh 0 ms_bias
 
 * next stages of the bias block, their input diodes
-xbal_diode_n in_bal in_bal 0 0 sg13_hv_nmos w=1u l=2u ng=1
+xbal_diode_n in_bal in_bal 0 0 sg13_hv_nmos w=1.8u l=36u ng=1
 xbal_diode_p ip_bal ip_bal vddh vddh sg13_hv_pmos w=2u l=2u ng=1
 xquant_diode ip_q ip_q vddh vddh sg13_hv_pmos w=8u l=4u ng=1
 

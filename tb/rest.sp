@@ -17,7 +17,7 @@ vstrobe strobe_src 0 pulse(0 {vddl} 1u 2n 2n 498n 1u)
 rstrobe strobe_src strobe_in 1k
 xstrobe strobe strobe_in vddl 0 sg13g2_buf_1
 
-* idle controls held low, default selects
+* idle controls held low, the widest selects and the largest balancing code
 vlow low_src 0 0
 vhigh high_src 0 {vddl}
 rd0 low_src d0 10k
@@ -36,10 +36,10 @@ rb2 high_src b2 10k
 rb3 high_src b3 10k
 rpush low_src push 10k
 rpull low_src pull 10k
-rss0 low_src ss0 10k
-rss1 low_src ss1 10k
+rss0 high_src ss0 10k
+rss1 high_src ss1 10k
 rus0 high_src us0 10k
-rus1 low_src us1 10k
+rus1 high_src us1 10k
 
 * comparator outputs load the controller's input buffers
 xin_up up_l up vddl 0 sg13g2_buf_1

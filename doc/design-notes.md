@@ -93,11 +93,23 @@ reltol 1e-4 a channel run took over 30 minutes with eight runs sharing the machi
 default time-out for a run. The deck now sets reltol 1e-3, which moved the tt residual by 0.02 mV, and the
 channel benches allow 45 minutes a run.
 
-**Open: time step too small in the first channel decision.** With reltol 1e-3 the channel run of tt
-sample 5 and the channel_swap run at ff_hot stop with a time step too small 31 to 34 ns into the first
-sample's strobe, while the comparators decide. The quantizer bench met the same failure in one sample in
-twenty until it took trtol 1 and a breakpoint-free strobe. The comparator's decision is still
-numerically fragile in the whole channel, so residual_corners and residual_swap stay pending.
+**Where a channel run spent its time.** `scripts/channel_profile.py` stops the channel deck at every
+rising clock edge, prints ngspice's counters, and sorts the clocks by what the controller drove in them.
+On the first cut at tt (one core, with other runs sharing the machine) the run took 1864 s:
+
+| clock | clocks | accepted points | rejected | Newton iterations | seconds each |
+|---|---|---|---|---|---|
+| idle | 86 | 62 | 18 | 337 | 3.9 |
+| pulse | 100 | 62 | 18 | 342 | 4.0 |
+| sample | 35 | 288 | 105 | 1528 | 19.0 |
+| balance | 47 | 151 | 49 | 787 | 9.8 |
+
+Device evaluation took 77 % of the time (7.3 ms a Newton iteration over 5618 equations), and KLU in
+place of Sparse 1.3 made a 20 us stretch slower, not faster. Two step-control changes were measured on the
+first 110 clocks of the same deck. A sine clock squared by the kit buffer took a pulse clock from 62 to 36
+accepted points (2.5 s). Restoring ngspice's default truncation tolerance of 7 (`xtrtol=7`), which it
+drops to 1 whenever XSPICE devices are present, took it further to 14 points (1.0 s), and the recovery
+sample after reset from 229 to 100 points. The channel decks use both.
 
 **Double clocking through the input bridge.** The channel's adc_bridge first had separate low and high
 thresholds (0.45 and 0.63 V). An input between them reads as unknown, and Icarus takes both 0 to X and
