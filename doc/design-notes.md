@@ -71,6 +71,69 @@ shifter's input inverter. The deck also sets `.options trtol=1` against the deci
 **ngspice control syntax.** `>` and `<` in a control line are redirections and wrote files. The deck uses
 `gt` and `lt`, and it gives up when a transient stops short of its stop time instead of resuming forever.
 
+## Level shifter
+
+**Static current of the power-up pull-down.** The first shifter held its output low without VDDL through
+an always-on pull-down that the latch overpowered, and drew about 5 uA from VDDH whenever its input was
+high (5.22 uA tt, 4.18 ss_cold, 5.75 ff_hot). Each shifter now has a VDDL-absent node (LOW_OFF) that a
+9 um^2 gate capacitor lifts with VDDH and a weak keeper latches. While it is high it holds X and OUT low,
+and once VDDL rises past 0.62 to 0.82 V a device gated by VDDL clears it for good, so only leakage flows.
+
+**Late latch at ss_cold.** Without the coupling capacitor LOW_OFF latched too late on 1 to 10 us ramps
+and OUT rose to about 1.0 V. With it the worst peak over ramps of 10 ns to 10 us is 65 to 75 mV.
+
+**Two DC states without VDDL.** An operating point with VDDH already up found LOW_OFF low, which left the
+shifter free, because at 85 C the VDDL-gated device's leakage beat the keeper's. An off PMOS leaker to
+VDDH now leaves the safe state as the only one.
+
+**Keeper too strong.** With a 0.3u/2u keeper the VDDL-gated device released LOW_OFF only at 0.94 V of
+VDDL at ss_cold. A 0.3u/10u keeper and a 2u/0.5u release device let go at 0.80 V.
+
+**Open: VDDL lost while VDDH stays up.** The output then returns low only through the leaker's leakage,
+in 3.8 ms at ff_hot and up to 1.5 s at ss_cold. A faster return needs a detector with a static current.
+It stands in signoff/pending.
+
+## Balancing DAC
+
+**Reference mismatch.** Single 1u x 2u references gave the pull current a 4.2 % sigma. Each reference is
+now 36 unit devices (six series segments of six fingers), one unit's W/L at 36 times its area, and code 15
+holds 15.7 to 16.5 uA at mean +- 3 sigma of 10 samples at every corner.
+
+**Push cascode bias collapsed.** The fixed 0.25u/2u NMOS on IN_BAL sank far more than its 0.25 uA once
+the new reference raised IN_BAL to 1.31 V, so VCP fell to 0.24 V and the push cascodes left saturation.
+That device is now a quarter of a pull unit.
+
+**Pull mirrors in triode.** The old weak-diode cascode bias left the 0.3u/6u mirrors' drains at 0.28 V
+and a single clock 3 % low. A unit diode with a cascode diode at 0.25 uA puts them at 0.81 to 0.90 V.
+
+**Charge integral step.** With a 200 ns print step the baldac bench's charge integral read 0.15 % low. It
+uses 50 ns, within 0.05 %.
+
+## Quantizer layout
+
+**Gate pads under the Metal2 minimum area.** The generator's gate pads on 1u/0.45u hv devices are
+0.23 x 0.29 um, below M2's minimum area (96 errors). The script lengthens each pad outward to 0.63 um.
+
+**Offset contact rows between guard rings.** The ladder column's guard ring shared a line with R_REF's
+rings, whose contact rows are offset from it (1824 Cnt.b errors). The rings now keep a 1 um gap.
+
+**Via stacks beside the dummy heads.** VSS via stacks beside the dummy-head bridges broke M1.b. They now
+sit midway between resistor heads.
+
+**Second GDS write lost the resistors' pSD.** A second `gds write` in one Magic run cut the rppd cells'
+pSD from 19,139 to 1,122 um^2 (EXTB.c). Magic now writes the top once, and layout/finish.py takes
+ms_ladder out of that file.
+
+**Bodies left open in the redrawn schematic.** The first redraw of ms_ladder tied each body above its
+source pin instead of onto the source wire, so every body was unconnected, and netgen still reported a
+match against the old netlist. Reading the netlist caught it. The same netgen comparison did flag a body
+moved to another net and a width changed by 10 % when they were planted in a copy.
+
+**Unit order in the ladder column.** The units run as the chain itself (U24 down to U1, VMID, L1 down to
+L24) with two dummies at each end, and R_REF's 30 segments stand in two halves of 15 on either side of
+the column. Interleaving upper and lower units would move both sides' centroids toward one end and add
+series metal at each hop, while the chain keeps each tap's centroid within n/2 units of R_REF's.
+
 ## Controller
 
 **d_cosim passes at most 32 bits a port.** With `input [47:0] din` the channel never left reset, because
