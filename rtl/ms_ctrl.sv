@@ -147,11 +147,12 @@ module ms_ctrl (
   assign correction      = negative ? -$signed({1'b0, quotient}) : $signed({1'b0, quotient});
 
   // Forced pulse and loop settings
-  logic [7:0]  gap_width, burst_length, pulse_width;
+  logic [7:0]  gap_width, burst_length, step_length, pulse_width;
   logic [14:0] loop_limit;
 
   assign gap_width    = calibrating ? 8'd0 : IPG;
   assign burst_length = (BURST == 4'd0) ? 8'd1 : {4'd0, BURST};
+  assign step_length  = (BURST < 4'd4) ? 8'd1 : {5'd0, BURST[3:1]};
   assign loop_limit   = recovering ? RECOVERY_LIMIT : LOOP_LIMIT;
 
   // Next state
@@ -235,7 +236,7 @@ module ms_ctrl (
         end else begin
           state_next = BALANCE;
           pull_next  = pull_request;
-          timer_next = outside_unsafe ? burst_length - 8'd1 : 8'd0;
+          timer_next = outside_unsafe ? burst_length - 8'd1 : step_length - 8'd1;
         end
 
       BALANCE: begin

@@ -18,10 +18,10 @@ module ctrl_case;
     bench.check_pulse(50, 0, 100, 103);
     bench.check(bench.first_sample_mv > 5.9 && bench.first_sample_mv < 6.1,
                 $sformatf("first sample at %0.2f mV", bench.first_sample_mv));
-    bench.check(bench.runs_of("P", 1) == 22 && bench.clocks_of("P") == 22,
-                $sformatf("22 single pull clocks (%0d runs, %0d clocks)", bench.runs_of("P", 0), bench.clocks_of("P")));
+    bench.check(bench.runs_of("P", 4) == 6 && bench.clocks_of("P") == 24,
+                $sformatf("six half-burst steps, 24 pull clocks (%0d runs, %0d clocks)", bench.runs_of("P", 0), bench.clocks_of("P")));
     bench.check(bench.clocks_of("U") == 0, "no push");
-    bench.check(bench.count == 22, $sformatf("COUNT = 22 (%0d)", bench.count));
+    bench.check(bench.count == 24, $sformatf("COUNT = 24 (%0d)", bench.count));
     bench.check(bench.residue_mv() < 2.5 && bench.residue_mv() > 2.0,
                 $sformatf("residue %0.3f mV just inside the safe window", bench.residue_mv()));
     bench.check(bench.safe === 1'b1 && bench.fault === 1'b0, "SAFE set, FAULT clear");
@@ -31,12 +31,26 @@ module ctrl_case;
     bench.anod_code = 8'd97;
     bench.pulse_and_balance(300, "-6 mV pulse and its balancing");
     bench.print_log(10);
-    bench.check(bench.runs_of("U", 1) == 22 && bench.clocks_of("U") == 22,
-                $sformatf("22 single push clocks (%0d runs, %0d clocks)", bench.runs_of("U", 0), bench.clocks_of("U")));
+    bench.check(bench.runs_of("U", 4) == 6 && bench.clocks_of("U") == 24,
+                $sformatf("six half-burst steps, 24 push clocks (%0d runs, %0d clocks)", bench.runs_of("U", 0), bench.clocks_of("U")));
     bench.check(bench.clocks_of("P") == 0, "no pull");
-    bench.check(bench.count == -22, $sformatf("COUNT = -22 (%0d)", bench.count));
+    bench.check(bench.count == -24, $sformatf("COUNT = -24 (%0d)", bench.count));
     bench.check(bench.residue_mv() > -2.5 && bench.residue_mv() < -2.0,
                 $sformatf("residue %0.3f mV just inside the safe window", bench.residue_mv()));
+
+    // Step 7 clocks with BURST = 15 and single clocks with BURST = 1 from +6 mV
+    bench.set_residue_mv(0.0);
+    bench.anod_code = 8'd103;
+    bench.burst = 4'd15;
+    bench.pulse_and_balance(300, "+6 mV pulse with BURST = 15");
+    bench.check(bench.runs_of("P", 7) == 4 && bench.clocks_of("P") == 28,
+                $sformatf("four steps of 7, 28 pull clocks (%0d runs, %0d clocks)", bench.runs_of("P", 0), bench.clocks_of("P")));
+    bench.set_residue_mv(0.0);
+    bench.burst = 4'd1;
+    bench.pulse_and_balance(300, "+6 mV pulse with BURST = 1");
+    bench.check(bench.runs_of("P", 1) == 22 && bench.clocks_of("P") == 22,
+                $sformatf("22 single pull clocks (%0d runs, %0d clocks)", bench.runs_of("P", 0), bench.clocks_of("P")));
+    bench.burst = 4'd8;
 
     // Leave +2 mV, inside the safe window
     bench.set_residue_mv(0.0);

@@ -22,8 +22,8 @@ module ctrl_case;
     bench.check(bench.cal_shape_errors == 0,
                 $sformatf("PW 50, IPG 0, 16 rest clocks and B = 15 despite the pins (%0d errors)",
                           bench.cal_shape_errors));
-    bench.check(bench.cal_bursts == 2 && bench.cal_count[0] == -185 && bench.cal_count[1] == -8,
-                $sformatf("same counts as with the default pins, -185 and -8 (%0d bursts, %0d, %0d)",
+    bench.check(bench.cal_bursts == 2 && bench.cal_count[0] == -188 && bench.cal_count[1] == -8,
+                $sformatf("same counts as with the default pins, -188 and -8 (%0d bursts, %0d, %0d)",
                           bench.cal_bursts, bench.cal_count[0], bench.cal_count[1]));
     bench.check(bench.trim == 4, $sformatf("TRIM = +4 (%0d)", bench.trim));
     bench.check(bench.trim == bench.expected_trim(),

@@ -20,7 +20,7 @@ module ctrl_case;
                 $sformatf("bursts of four 50-clock pulses, no gap, 16 rest clocks, B = 15 (%0d errors)",
                           bench.cal_shape_errors));
     bench.check(bench.cal_bursts == 2, $sformatf("two bursts (%0d)", bench.cal_bursts));
-    bench.check(bench.cal_count[0] == 185, $sformatf("first burst counts 185 (%0d)", bench.cal_count[0]));
+    bench.check(bench.cal_count[0] == 188, $sformatf("first burst counts 188 (%0d)", bench.cal_count[0]));
     bench.check(bench.cal_anodic_code[1] == 96,
                 $sformatf("second burst fires anodic code 96 (%0d)", bench.cal_anodic_code[1]));
     bench.check(bench.cal_count[1] == 0, $sformatf("second burst counts 0 (%0d)", bench.cal_count[1]));

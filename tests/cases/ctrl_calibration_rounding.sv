@@ -30,6 +30,8 @@ module ctrl_case;
   initial begin
     bench.begin_case("ctrl_calibration_rounding");
 
+    // Step single clocks between the windows (BURST below 4), so the script can stop on any count
+    bench.burst = 4'd3;
     bench.cal_en = 1'b1;
     bench.clear_log();
     bench.power_up(5000);

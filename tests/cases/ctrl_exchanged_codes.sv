@@ -19,10 +19,10 @@ module ctrl_case;
     bench.check(bench.first_sample_mv > -10.1 && bench.first_sample_mv < -9.9,
                 $sformatf("first sample at %0.2f mV", bench.first_sample_mv));
     bench.check(bench.runs_of("U", 8) == 2, $sformatf("two coarse push bursts of 8 (%0d)", bench.runs_of("U", 8)));
-    bench.check(bench.runs_of("U", 1) == 31, $sformatf("31 single push clocks (%0d)", bench.runs_of("U", 1)));
+    bench.check(bench.runs_of("U", 4) == 8, $sformatf("eight half-burst push steps of 4 (%0d)", bench.runs_of("U", 4)));
     bench.check(bench.clocks_of("P") == 0, "no pull");
-    bench.check(bench.count == -47, $sformatf("COUNT = -47 (%0d)", bench.count));
-    bench.check(bench.safe_clock - bench.first_sample_clock >= 75 && bench.safe_clock - bench.first_sample_clock <= 85,
+    bench.check(bench.count == -48, $sformatf("COUNT = -48 (%0d)", bench.count));
+    bench.check(bench.safe_clock - bench.first_sample_clock >= 56 && bench.safe_clock - bench.first_sample_clock <= 62,
                 $sformatf("safe window reached %0d clocks after the first sample",
                           bench.safe_clock - bench.first_sample_clock));
     bench.check(bench.residue_mv() > -2.5 && bench.residue_mv() < 2.5,

@@ -20,12 +20,12 @@ module ctrl_case;
     bench.print_log(12);
     bench.check_pulse(50, 0, 100, 105);
     bench.check(bench.runs_of("P", 8) == 2, $sformatf("two coarse bursts of 8 (%0d)", bench.runs_of("P", 8)));
-    bench.check(bench.runs_of("P", 1) == 31, $sformatf("31 single clocks (%0d)", bench.runs_of("P", 1)));
+    bench.check(bench.runs_of("P", 4) == 8, $sformatf("eight half-burst steps of 4 (%0d)", bench.runs_of("P", 4)));
     bench.check(bench.runs_of("U", 0) == 0, "no push");
     bench.check(bench.balance_runs_not_at(15) == 0, "balancing at B = 15");
-    bench.check(bench.count == 47, $sformatf("COUNT = 47 (%0d)", bench.count));
-    bench.check(bench.safe_clock - bench.first_sample_clock >= 75 && bench.safe_clock - bench.first_sample_clock <= 85,
-                $sformatf("safe window reached %0d clocks after the first sample (about 80)",
+    bench.check(bench.count == 48, $sformatf("COUNT = 48 (%0d)", bench.count));
+    bench.check(bench.safe_clock - bench.first_sample_clock >= 56 && bench.safe_clock - bench.first_sample_clock <= 62,
+                $sformatf("safe window reached %0d clocks after the first sample (about 59)",
                           bench.safe_clock - bench.first_sample_clock));
     bench.check(bench.residue_mv() < 2.5 && bench.residue_mv() > -2.5,
                 $sformatf("residue %0.3f mV inside the safe window", bench.residue_mv()));

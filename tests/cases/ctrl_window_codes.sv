@@ -36,10 +36,10 @@ module ctrl_case;
     // Patterns are {UP, SP, SN, UN}
     first_sample(4'b1100, "P", 8, "UP and SP");
     first_sample(4'b1000, "P", 8, "UP without SP");
-    first_sample(4'b0100, "P", 1, "SP alone");
+    first_sample(4'b0100, "P", 4, "SP alone");
     first_sample(4'b0011, "U", 8, "UN and SN");
     first_sample(4'b0001, "U", 8, "UN without SN");
-    first_sample(4'b0010, "U", 1, "SN alone");
+    first_sample(4'b0010, "U", 4, "SN alone");
     first_sample(4'b0000, "Q", 0, "no comparator");
     bench.check(bench.fault === 1'b0, "FAULT clear");
 
