@@ -152,7 +152,9 @@ module ms_ctrl (
 
   assign gap_width    = calibrating ? 8'd0 : IPG;
   assign burst_length = (BURST == 4'd0) ? 8'd1 : {4'd0, BURST};
-  assign step_length  = (BURST < 4'd4) ? 8'd1 : {5'd0, BURST[3:1]};
+  // Half a burst between the windows, at most 4 clocks, so a step stays under the narrowest safe
+  // window that comparators 2 mV off can leave at 16 uA on 100 nF.
+  assign step_length  = (BURST < 4'd4) ? 8'd1 : (BURST >= 4'd8) ? 8'd4 : {5'd0, BURST[3:1]};
   assign loop_limit   = recovering ? RECOVERY_LIMIT : LOOP_LIMIT;
 
   // Next state

@@ -38,19 +38,43 @@ module ctrl_case;
     bench.check(bench.residue_mv() > -2.5 && bench.residue_mv() < -2.0,
                 $sformatf("residue %0.3f mV just inside the safe window", bench.residue_mv()));
 
-    // Step 7 clocks with BURST = 15 and single clocks with BURST = 1 from +6 mV
+    // Step at most 4 clocks with BURST = 15, and single clocks with BURST = 1, from +6 mV
     bench.set_residue_mv(0.0);
     bench.anod_code = 8'd103;
     bench.burst = 4'd15;
     bench.pulse_and_balance(300, "+6 mV pulse with BURST = 15");
-    bench.check(bench.runs_of("P", 7) == 4 && bench.clocks_of("P") == 28,
-                $sformatf("four steps of 7, 28 pull clocks (%0d runs, %0d clocks)", bench.runs_of("P", 0), bench.clocks_of("P")));
+    bench.check(bench.runs_of("P", 4) == 6 && bench.clocks_of("P") == 24,
+                $sformatf("six steps of 4, 24 pull clocks (%0d runs, %0d clocks)", bench.runs_of("P", 0), bench.clocks_of("P")));
+    bench.burst = 4'd6;
+    bench.set_residue_mv(0.0);
+    bench.pulse_and_balance(300, "+6 mV pulse with BURST = 6");
+    bench.check(bench.runs_of("P", 3) == 8 && bench.clocks_of("P") == 24,
+                $sformatf("eight steps of 3, 24 pull clocks (%0d runs, %0d clocks)", bench.runs_of("P", 0), bench.clocks_of("P")));
     bench.set_residue_mv(0.0);
     bench.burst = 4'd1;
     bench.pulse_and_balance(300, "+6 mV pulse with BURST = 1");
     bench.check(bench.runs_of("P", 1) == 22 && bench.clocks_of("P") == 22,
                 $sformatf("22 single pull clocks (%0d runs, %0d clocks)", bench.runs_of("P", 0), bench.clocks_of("P")));
     bench.burst = 4'd8;
+
+    // Narrow the safe window to +-0.55 mV, as two comparators 1.95 mV inward would, and start
+    // at -9.68 mV with BURST = 15: no step may jump the window and oscillate into FAULT
+    bench.safe_mv = 0.55;
+    bench.burst = 4'd15;
+    bench.cath_code = 8'd105;
+    bench.anod_code = 8'd100;
+    bench.set_residue_mv(0.32);
+    bench.pulse_and_balance(1500, "pulse to -9.68 mV with a +-0.55 mV window");
+    bench.check(bench.first_sample_mv > -9.7 && bench.first_sample_mv < -9.66,
+                $sformatf("first sample at %0.2f mV", bench.first_sample_mv));
+    bench.check(bench.fault === 1'b0 && bench.residue_mv() > -0.55 && bench.residue_mv() < 0.55,
+                $sformatf("ends at %0.3f mV without FAULT", bench.residue_mv()));
+    bench.check(bench.clocks_of("P") == 0, $sformatf("no step jumps the window, so nothing pulls (%0d pull clocks)",
+                                                        bench.clocks_of("P")));
+    bench.safe_mv = 2.5;
+    bench.burst = 4'd8;
+    bench.cath_code = 8'd100;
+    bench.anod_code = 8'd100;
 
     // Leave +2 mV, inside the safe window
     bench.set_residue_mv(0.0);
