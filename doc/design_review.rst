@@ -120,6 +120,52 @@ its netlists, benches, controller and logs and by short runs. Findings C1 to C14
      - Severity
      - Fix as built
      - Covered by
+   * - C1
+     - Channel runs of tt sample 5 and of channel_swap at ff_hot stopped with a time step too small 31 ns
+       into the first decision, where a latch with a limited tail regenerated over 19 to 32 ns and its SR
+       latch sat in its high-gain region. The outputs drove nothing but the input bridge.
+     - blocks residual_corners
+     - ms_comp is a double-tail comparator. The preamplifier and a second diode-loaded stage feed an
+       integrating stage with a limited tail, which sets the offset, and a separately clocked
+       cross-coupled latch regenerates to the rails in a few ns. Each output drives a kit sg13g2_buf_1 and
+       10 fF of wire in the channel and in the quantizer bench.
+     - residual_corners and residual_swap at every corner (figures in the README)
+   * - C2
+     - A channel run at tt took 1073 s of a shared core (1864 s in this project's own profile: 28,688
+       accepted points, 153,594 Newton iterations), and CI took 57.5 minutes on 8 cores.
+     - blocks CI on a smaller machine
+     - A sine clock squared by the kit buffer, ngspice's default truncation tolerance restored
+       (``xtrtol=7``), abstol 100 pA, the comparator of C1 and a detective loop that steps half a burst
+       between the windows (review D) took the tt run to about 10 minutes of one core. The 3-minute target
+       and CI's 150 CPU minutes are not met; see signoff/pending and doc/design-notes.md.
+     - ``scripts/channel_profile.py``; README run-time table; CI prints its wall and CPU time
+   * - C3
+     - ms_ls drew about 5 uA from VDDH whenever its input was high, from an always-on pull-down.
+     - risks rest_current
+     - Each shifter holds its output low through a VDDL-absent node that a gate capacitor lifts with
+       VDDH and a VDDL-gated device clears, so only leakage flows with VDDL present. With VDDL lost while
+       VDDH stays up the output returns low only through leakage (open, in signoff/pending).
+     - project row ls_static (pA at tt and ss_cold, 0.31 nA at ff_hot); rest bench at SAFE_SEL =
+       UNSAFE_SEL = 11 and BAL_CODE = 15 (63.9 uA at tt)
+   * - C4
+     - The balancing DAC's single 1u x 2u references gave the pull current a 4.2 % sigma, so a +4 %
+       calibration burst at -3 sigma rounded to a trim step of 5.
+     - risks trim_after_calibration
+     - Each reference is 36 separate unit devices, with unit cells matched to them and a new cascode bias.
+     - baldac bench, project rows baldac_push_full and baldac_pull_full (15.2 to 16.8 uA, mean +- 3 sigma of
+       10 samples, every corner)
+   * - C5
+     - No row judged the IDAC's source/sink gain ratio or full scale, so a pure gain slip passed.
+     - hides a defect
+     - Project rows on the figures the idac bench prints.
+     - idac_gain_ratio (+-2 %, mean +- 3 sigma of 10 samples) and idac_full_scale (within 5 % of 1.02 mA),
+       every corner
+   * - C6
+     - No row judged the pulse in the channel runs, so a pulse that never reached ELEC passed.
+     - hides a defect
+     - Project rows on the start and the clock counts.
+     - start_proof (5 to 15 mV), start_swap (-15 to -5 mV), pull_clocks_proof and push_clocks_swap (at
+       least 10), every corner
    * - C7
      - A STIM held high through a reset fired a pulse after the recovery, and with CAL_EN one more pulse
        right after CAL_DONE, because the pulse request was armed at reset.
@@ -157,3 +203,67 @@ its netlists, benches, controller and logs and by short runs. Findings C1 to C14
      - minor
      - build/ is untracked, .ci/run installs pytest alone, and each table row states the corners it runs.
      - CI on a fresh clone
+
+Review of the step between the windows
+--------------------------------------
+
+The first plan stepped one balancing clock (0.16 mV) between the safe and unsafe windows, and each step
+cost a sample clock, the dearest clock of a channel run. The detective loop now steps half a burst there
+(BURST / 2 clocks, at least one, at most four: 0.64 mV at the default 8). Before it was built, the changed
+plan alone was worked through clock by clock by a reviewer with no part in it, on the specification's
+1 kOhm and 100 nF electrode. Its figures held: the proof pulse's 10 mV takes 2 bursts and 8 steps (48
+balancing clocks, 11 samples) and reaches the safe window 59 clocks after the first sample at +2.32 mV, and
+the worst corner case (balancing current 5 % off, every threshold 2 mV off, starts of 5.8 to 15 mV) still
+leaves at most 4.50 mV at clock 150, as before. The calibration counts at code 100 move from 185 to 188 and
+TRIM is unchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - D1
+     - With both safe comparators 1.95 mV inward the safe window is +-0.55 mV. At BURST 15 a step of 7
+       clocks (1.12 mV) jumps it, and from -9.68 mV the loop oscillates between -0.56 and +0.56 mV until
+       the 1000-clock limit raises FAULT.
+     - minor
+     - The step is capped at 4 clocks (0.64 mV), under the narrowest window of about 1.1 mV.
+     - controller case ``ctrl_between_windows`` (narrowed window, BURST 15; it fails on the uncapped step
+       with 469 pull clocks)
+   * - D2
+     - BURST = 0 read as a zero-clock burst would move no charge and never reach the loop limit.
+     - safety
+     - Already built: ms_ctrl takes BURST = 0 as one clock.
+     - controller case ``ctrl_loop_limit``
+   * - D3
+     - The plan's reach of 24 mV starting residue within 150 clocks is the single-clock figure.
+     - minor
+     - With the half-burst step the reach is about 26 mV. The plan's document is not this project's to
+       edit, so the figure is corrected here and in the datasheet when it is written.
+     - none (a figure)
+   * - D4
+     - A reset late in a cathodic phase leaves up to -200 mV, beyond what the 1000-clock loop limit can
+       recover.
+     - safety
+     - Already built: the recovery after reset has its own limit of 24,576 clocks (S1, C8).
+     - controller cases ``ctrl_reset_mid_pulse`` and ``ctrl_recovery_weak_balance``
+   * - D5
+     - At BAL_CODE 0 (1 uA) the 1000-clock limit raises FAULT for residues above 12.5 mV, so the proof
+       pulse at a +2 % gain corner (14.2 mV) ends in FAULT with 4.19 mV left. This was true of the first
+       plan too.
+     - minor
+     - Not changed. The limit is a safety stop counted in clocks, and the datasheet will give the largest
+       residue each balancing current clears.
+     - none
+   * - D6
+     - Calibration at non-default thresholds (unsafe 6 mV with the balancing DAC 5 % low and BURST 15, or
+       safe 4 or 5 mV) can end 1.2 LSB over-trimmed, because a later burst's count rounds to zero.
+     - risks trim_after_calibration off the default thresholds
+     - Not changed. The threshold selects reach the ladder through their level shifters, not through
+       ms_ctrl, so the controller can't force the defaults. Calibration is specified at the default
+       thresholds, where the worst case leaves 0.16 LSB.
+     - none; the datasheet will state the condition

@@ -37,32 +37,40 @@ relec elec_src elec 1k
 * place the quantizer under test
 xq elec vmid ipq strobe strobeb ss0 ss1 us0 us1 ss0b ss1b us0b us1b up sp sn un vddh vddl 0 ms_quantizer
 
-* load the outputs like the controller inputs and wires
-xcload_up up 0 cparasitic C=10f
-xcload_sp sp 0 cparasitic C=10f
-xcload_sn sn 0 cparasitic C=10f
-xcload_un un 0 cparasitic C=10f
+* load each output with the controller's input cell and its wire
+xin_up up_in up vddl 0 sg13g2_buf_1
+xin_sp sp_in sp vddl 0 sg13g2_buf_1
+xin_sn sn_in sn vddl 0 sg13g2_buf_1
+xin_un un_in un vddl 0 sg13g2_buf_1
+xwire_up up 0 cparasitic C=10f
+xwire_sp sp 0 cparasitic C=10f
+xwire_sn sn 0 cparasitic C=10f
+xwire_un un 0 cparasitic C=10f
 
-* Newton can diverge inside a slow latch decision in some mismatch samples with the default trtol of 7,
-* and the run then stops with a time step too small. A trtol of 1 avoids it.
+* With looser step control (trtol above 1, or reltol 1e-3) runs stopped with a time step too small at a
+* strobe edge, after the PSP model returned NaN inside a Newton step. A trtol of 1 avoids it.
 .options trtol=1
-.tran 50n 40u
+.tran 50n 60u
 
 .control
 save v(up) v(sp) v(sn) v(un) v(elec) v(vmid) v(vddl)
 
-* search each threshold one strobe a step, widening from 0.25 mV up to 2.5 mV
-* until the decision flips, then halving the bracket down to 0.25 mV
+* search each threshold one strobe a step: widen from 0.24 mV up to 2.5 mV until the decision
+* flips, then halve the bracket down to 0.03 mV
 let nominal = vector(4)
 let nominal[0] = 8
 let nominal[1] = 2.5
 let nominal[2] = -2.5
 let nominal[3] = -8
+let resolution = 0.03
+let reach = 2.5
 let cycle = 0
 let failed = 0
 let index = 0
 while index < 4
   let level = nominal[index]
+  let low = -1e3
+  let high = 1e3
   let low_seen = -1e3
   let high_seen = 1e3
   let phase = 0
@@ -73,20 +81,29 @@ while index < 4
     let volts = 1.65 + level / 1000
     alter velec dc = $&volts
     let cycle = cycle + 1
-    let stop_time = (cycle - 1) * 1e-6 + 0.98e-6
-    stop when time = $&stop_time
-    if cycle = 1
-      run
-    else
-      resume
-    end
 
-    * give up if the transient stopped short of the strobe
-    let last = length(time) - 1
-    if abs(time[last] - stop_time) gt 1e-9
-      echo "the transient stopped before strobe $&cycle"
-      let failed = 1
-      let index = 4
+    * Pause once more at 0.45 us, before the strobe's rising edge, so that the step is small when the
+    * edge comes. Without it, two of the first four ss_cold samples stopped with a time step too small there.
+    let pause = 0
+    while pause < 2
+      let stop_time = (cycle - 1) * 1e-6 + 0.45e-6 + pause * 0.53e-6
+      stop when time = $&stop_time
+      if cycle + pause = 1
+        run
+      else
+        resume
+      end
+
+      * give up if the transient stopped short
+      let last = length(time) - 1
+      if abs(time[last] - stop_time) gt 1e-9
+        echo "the transient stopped before strobe $&cycle"
+        let failed = 1
+        break
+      end
+      let pause = pause + 1
+    end
+    if failed = 1
       break
     end
 
@@ -113,37 +130,31 @@ while index < 4
       let low_seen = applied
     end
 
-    * choose the next level
+    * widen until the decision flips, then halve the bracket
+    if phase = 1
+      if above = first_above
+        if span gt reach - 1e-9
+          let done = 1
+        else
+          let span = span * 2
+          if span gt reach
+            let span = reach
+          end
+          let level = nominal[index] + direction * span
+        end
+      else
+        let phase = 2
+      end
+    end
     if phase = 0
       let first_above = above
       let direction = 1 - 2 * above
-      let span = 0.25
+      let span = 0.24
+      let level = nominal[index] + direction * span
       let phase = 1
-    else
-      if phase = 1
-        if above = first_above
-          if span gt 2.4
-            let span = 3
-          else
-            let span = span * 2
-            if span gt 2.5
-              let span = 2.5
-            end
-          end
-        else
-          let phase = 2
-        end
-      end
-    end
-    if phase = 1
-      if span gt 2.5
-        let done = 1
-      else
-        let level = nominal[index] + direction * span
-      end
     end
     if phase = 2
-      if high - low lt 0.26
+      if high - low lt resolution + 1e-9
         let done = 1
       else
         let level = (low + high) / 2
@@ -170,6 +181,7 @@ while index < 4
     if index = 3
       echo "err_un_mv = $&error"
     end
+    echo "threshold_error_mv = $&error"
   else
     echo "comparator $&index did not trip within 2.5 mV of its threshold"
   end

@@ -5,65 +5,10 @@ K {}
 V {}
 S {}
 E {}
-T {Preamplifier tail} 80 100 0 0 0.2 0.2 {}
-T {twice the 2 uA bias diode, 2 uA a side} 500 145 0 0 0.2 0.2 {}
-T {PMOS input pair} 920 100 0 0 0.2 0.2 {}
-T {495 um2 for 0.2 mV sigma, weak inversion for gm} 1340 145 0 0 0.2 0.2 {}
-T {as M1, own mismatch draw} 1760 145 0 0 0.2 0.2 {}
-T {Cascodes against kickback} 2180 100 0 0 0.2 0.2 {}
-T {holds DA still while the latch kicks OA} 80 345 0 0 0.2 0.2 {}
-T {as M1C} 500 345 0 0 0.2 0.2 {}
-T {quarter of the bias diode, 0.5 uA} 920 345 0 0 0.2 0.2 {}
-T {about 1.2 V, tracks the diode loads} 1340 345 0 0 0.2 0.2 {}
-T {Diode loads} 1760 300 0 0 0.2 0.2 {}
-T {long for 0.6 V overdrive and a gain of 9, 100 um2} 2180 345 0 0 0.2 0.2 {}
-T {as M3} 80 545 0 0 0.2 0.2 {}
-T {Local strobe} 500 500 0 0 0.2 0.2 {}
-T {drives the latch tail in about 1 ns} 920 545 0 0 0.2 0.2 {}
-T {half of M5} 1340 545 0 0 0.2 0.2 {}
-T {StrongARM latch} 1760 500 0 0 0.2 0.2 {}
-T {small tail switch, little clock feedthrough into CS} 2180 545 0 0 0.2 0.2 {}
-T {limits the tail for integration gain, strong enough to take LA or LB to the rail in 30 ns} 80 745 0 0 0.2 0.2 {}
-T {48 um2 keeps the latch offset near 0.2 mV at the input} 500 745 0 0 0.2 0.2 {}
-T {as M8, own mismatch draw} 920 745 0 0 0.2 0.2 {}
-T {cascode, keeps the output swing off M8, 8 um2 for matching} 1340 745 0 0 0.2 0.2 {}
-T {as M10} 1760 745 0 0 0.2 0.2 {}
-T {16 um2, at 1 um2 it added 0.24 mV of offset} 2180 745 0 0 0.2 0.2 {}
-T {as M12} 80 945 0 0 0.2 0.2 {}
-T {restores the high side, size uncritical} 500 945 0 0 0.2 0.2 {}
-T {as M14} 920 945 0 0 0.2 0.2 {}
-T {Precharge while STROBE is low} 1340 900 0 0 0.2 0.2 {}
-T {minimum, 500 ns to precharge} 1760 945 0 0 0.2 0.2 {}
-T {as M16} 2180 945 0 0 0.2 0.2 {}
-T {clears the cascode node too} 80 1145 0 0 0.2 0.2 {}
-T {as M18} 500 1145 0 0 0.2 0.2 {}
-T {Latch output buffers} 920 1100 0 0 0.2 0.2 {}
-T {isolates LA from the SR latch state} 1340 1145 0 0 0.2 0.2 {}
-T {minimum} 1760 1145 0 0 0.2 0.2 {}
-T {as M20, equal load on LB} 2180 1145 0 0 0.2 0.2 {}
-T {minimum} 80 1345 0 0 0.2 0.2 {}
-T {SR latch holds the decision} 500 1300 0 0 0.2 0.2 {}
-T {minimum, static logic} 920 1345 0 0 0.2 0.2 {}
-T {minimum} 1340 1345 0 0 0.2 0.2 {}
-T {minimum} 1760 1345 0 0 0.2 0.2 {}
-T {minimum} 2180 1345 0 0 0.2 0.2 {}
-T {minimum} 80 1545 0 0 0.2 0.2 {}
-T {minimum} 500 1545 0 0 0.2 0.2 {}
-T {minimum} 920 1545 0 0 0.2 0.2 {}
-T {minimum} 1340 1545 0 0 0.2 0.2 {}
-T {Output on VDDL} 1760 1500 0 0 0.2 0.2 {}
-T {wide for 1.08 V gate drive at ss_cold} 2180 1545 0 0 0.2 0.2 {}
-T {full 3.3 V gate drive} 80 1745 0 0 0.2 0.2 {}
-C {ipin.sym} -300 100 0 0 {name=p1000 lab=INP}
-C {ipin.sym} -300 120 0 0 {name=p1001 lab=INM}
-C {ipin.sym} -300 140 0 0 {name=p1002 lab=PBIAS}
-C {ipin.sym} -300 160 0 0 {name=p1003 lab=STROBE}
-C {ipin.sym} -300 180 0 0 {name=p1004 lab=STROBEB}
-C {opin.sym} -300 200 0 0 {name=p1005 lab=OUT}
-C {iopin.sym} -300 220 0 0 {name=p1006 lab=VDDH}
-C {iopin.sym} -300 240 0 0 {name=p1007 lab=VDDL}
-C {iopin.sym} -300 260 0 0 {name=p1008 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 100 0 0 {name=MT
+C {iopin.sym} 40 -540 0 1 {name=p1 lab=VDDH}
+C {iopin.sym} 40 540 0 1 {name=p2 lab=VSS}
+T {Preamplifier} 120 -660 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -460 0 0 {name=MT
 l=4u
 w=8u
 ng=1
@@ -71,7 +16,9 @@ m=2
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 100 0 0 {name=M1
+T {MT: 4 uA, twice the ladder diode} 240 -600 0 0 0.2 0.2 {}
+C {ipin.sym} 40 -460 0 0 {name=p3 lab=PBIAS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 180 -320 0 0 {name=M1
 l=3.3u
 w=150u
 ng=10
@@ -79,7 +26,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_pmos.sym} 1780 100 0 0 {name=M2
+C {sg13g2_pr/sg13_hv_pmos.sym} 440 -320 0 1 {name=M2
 l=3.3u
 w=150u
 ng=10
@@ -87,7 +34,10 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 300 0 0 {name=M1C
+T {495 um2: 0.2 mV a device} 40 -300 0 0 0.2 0.2 {}
+C {ipin.sym} 40 -320 0 0 {name=p4 lab=INP}
+C {ipin.sym} 560 -320 0 1 {name=p5 lab=INM}
+C {sg13g2_pr/sg13_hv_pmos.sym} 180 -220 0 0 {name=M1C
 l=1u
 w=20u
 ng=1
@@ -95,7 +45,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 300 0 0 {name=M2C
+C {sg13g2_pr/sg13_hv_pmos.sym} 440 -220 0 1 {name=M2C
 l=1u
 w=20u
 ng=1
@@ -103,7 +53,8 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_pmos.sym} 940 300 0 0 {name=MC1
+T {cascodes hold DA, DB} 470 -215 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -460 0 0 {name=MC1
 l=4u
 w=2u
 ng=1
@@ -111,7 +62,9 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 300 0 0 {name=MC2
+T {0.5 uA} 700 -470 0 0 0.2 0.2 {}
+C {lab_pin.sym} 550 -460 0 0 {name=l6 sig_type=std_logic lab=PBIAS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 400 0 0 {name=MC2
 l=30u
 w=1u
 ng=1
@@ -119,7 +72,8 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 300 0 0 {name=M3
+T {long: VCAS near 1.2 V} 630 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 180 400 0 0 {name=M3
 l=50u
 w=2u
 ng=1
@@ -127,7 +81,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 500 0 0 {name=M4
+C {sg13g2_pr/sg13_hv_nmos.sym} 440 400 0 1 {name=M4
 l=50u
 w=2u
 ng=1
@@ -135,103 +89,221 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_pmos.sym} 940 500 0 0 {name=M5
-l=0.45u
-w=2u
+T {long: gain 9.4; 100 um2 a load} 230 470 0 0 0.2 0.2 {}
+T {OA, OB cross the pair} 530 270 0 0 0.2 0.2 {}
+T {Second preamplifier} 740 -660 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 880 -460 0 0 {name=MT2
+l=4u
+w=8u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 500 0 0 {name=M6
-l=0.45u
+T {2 uA} 990 -470 0 0 0.2 0.2 {}
+C {lab_pin.sym} 830 -460 0 0 {name=l7 sig_type=std_logic lab=PBIAS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 760 -320 0 0 {name=M5
+l=2.5u
+w=20u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -320 0 1 {name=M6
+l=2.5u
+w=20u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+T {50 um2: 0.07 mV} 800 -255 0 0 0.2 0.2 {}
+T {shields OA, OB} 800 -235 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 760 400 0 0 {name=M5L
+l=50u
 w=1u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 500 0 0 {name=M7
-l=0.45u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 400 0 1 {name=M6L
+l=50u
 w=1u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 700 0 0 {name=M7L
+T {long: gain 7.5} 810 470 0 0 0.2 0.2 {}
+T {Integrator} 1220 -660 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 -460 0 0 {name=M10
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -460 0 1 {name=M11
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+T {minimum: little charge} 1320 -420 0 0 0.2 0.2 {}
+T {kicked into FA, FB} 1320 -400 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1230 -460 0 0 {name=l8 sig_type=std_logic lab=STROBE}
+C {lab_pin.sym} 1550 -460 0 1 {name=l9 sig_type=std_logic lab=STROBE}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 -100 0 0 {name=M8
 l=2u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -100 0 1 {name=M9
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+T {8 um2 behind gain 70} 1320 -230 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1330 -100 0 1 {name=l10 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1450 -100 0 0 {name=l11 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1260 -300 0 0 {name=l12 sig_type=std_logic lab=FA}
+C {lab_pin.sym} 1520 -300 0 1 {name=l13 sig_type=std_logic lab=FB}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1370 20 0 0 {name=M7
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+T {minimum switch} 1460 0 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1420 20 0 1 {name=l14 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1370 120 0 0 {name=M7L
+l=1u
 w=0.5u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 700 0 0 {name=M8
-l=8u
-w=6u
+T {limiter: FA, FB fall in 2 ns} 1420 190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 120 0 0 {name=l15 sig_type=std_logic lab=VDDH}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1180 100 0 0 {name=MS1
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1180 200 0 0 {name=MS2
+l=0.45u
+w=0.5u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 940 700 0 0 {name=M9
-l=8u
-w=6u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 700 0 0 {name=M10
+T {minimum: CLK one gate after STROBEB} 1020 260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1200 50 0 1 {name=l16 sig_type=std_logic lab=VDDH}
+C {lab_pin.sym} 1200 250 0 1 {name=l17 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1120 150 0 0 {name=l18 sig_type=std_logic lab=STROBEB}
+T {Regenerative latch} 1660 -660 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1760 -460 0 0 {name=M12
 l=1u
-w=8u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+T {long: limits the crowbar at the start} 1860 -470 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1710 -460 0 0 {name=l19 sig_type=std_logic lab=STROBEB}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 -300 0 0 {name=M13
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1880 -300 0 1 {name=M14
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -330 0 0 {name=M12N
+l=0.45u
+w=0.5u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 1780 700 0 0 {name=M11
+T {minimum, drains} 2035 -255 0 0 0.2 0.2 {}
+T {LT in reset} 2035 -235 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1950 -330 0 0 {name=l20 sig_type=std_logic lab=STROBEB}
+C {lab_pin.sym} 2020 -270 0 1 {name=l21 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1730 -300 0 1 {name=l22 sig_type=std_logic lab=VDDH}
+C {lab_pin.sym} 1830 -300 0 0 {name=l23 sig_type=std_logic lab=VDDH}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 -120 0 0 {name=M15
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1880 -120 0 1 {name=M16
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1950 -300 0 1 {name=l24 sig_type=std_logic lab=LA}
+C {lab_pin.sym} 1610 -300 0 0 {name=l25 sig_type=std_logic lab=LB}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 20 0 0 {name=M17
 l=1u
-w=8u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 700 0 0 {name=M12
-l=2u
-w=8u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 900 0 0 {name=M13
-l=2u
-w=8u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 900 0 0 {name=M14
-l=0.5u
 w=2u
 ng=1
 m=1
-model=sg13_hv_pmos
+model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_pmos.sym} 940 900 0 0 {name=M15
-l=0.5u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1960 20 0 1 {name=M18
+l=1u
 w=2u
 ng=1
 m=1
-model=sg13_hv_pmos
+model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_pmos.sym} 1780 900 0 0 {name=M16
+T {5 mV behind a gain of 400} 1600 130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1550 20 0 0 {name=l26 sig_type=std_logic lab=FA}
+C {lab_pin.sym} 2010 20 0 1 {name=l27 sig_type=std_logic lab=FB}
+T {light LA, LB: fast regeneration} 1720 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1730 -120 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1830 -120 0 0 {name=l29 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1650 20 0 1 {name=l30 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1910 20 0 0 {name=l31 sig_type=std_logic lab=VSS}
+T {SR latch holds the decision} 2140 -660 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -460 0 0 {name=M20
 l=0.45u
 w=1u
 ng=1
@@ -239,7 +311,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 900 0 0 {name=M17
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -360 0 0 {name=M21
 l=0.45u
 w=1u
 ng=1
@@ -247,39 +319,27 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 1100 0 0 {name=M18
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 -200 0 0 {name=M22
 l=0.45u
-w=1u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 1100 0 0 {name=M19
-l=0.45u
-w=1u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 1100 0 0 {name=M20
-l=0.45u
-w=1u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1780 1100 0 0 {name=M21
-l=0.45u
-w=1u
+w=0.5u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 1100 0 0 {name=M22
+C {sg13g2_pr/sg13_hv_nmos.sym} 2320 -200 0 0 {name=M23
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2250 -360 0 1 {name=l32 sig_type=std_logic lab=VDDH}
+C {lab_pin.sym} 2220 -110 0 1 {name=l33 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2240 -200 0 1 {name=l34 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2360 -200 0 1 {name=l35 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 120 0 0 {name=M24
 l=0.45u
 w=1u
 ng=1
@@ -287,15 +347,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 1300 0 0 {name=M23
-l=0.45u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_pmos.sym} 940 1300 0 0 {name=M24
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 220 0 0 {name=M25
 l=0.45u
 w=1u
 ng=1
@@ -303,63 +355,31 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 1300 0 0 {name=M25
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 380 0 0 {name=M26
 l=0.45u
-w=1u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1780 1300 0 0 {name=M26
-l=0.45u
-w=1u
+w=0.5u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 1300 0 0 {name=M27
+C {sg13g2_pr/sg13_hv_nmos.sym} 2320 380 0 0 {name=M27
 l=0.45u
-w=1u
+w=0.5u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 1500 0 0 {name=M28
-l=0.45u
-w=1u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 1500 0 0 {name=M29
-l=0.45u
-w=1u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 940 1500 0 0 {name=M30
-l=0.45u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 1500 0 0 {name=M31
-l=0.45u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 1500 0 0 {name=M32
+C {lab_pin.sym} 2220 70 0 1 {name=l36 sig_type=std_logic lab=VDDH}
+C {lab_pin.sym} 2250 220 0 1 {name=l37 sig_type=std_logic lab=VDDH}
+C {lab_pin.sym} 2240 380 0 1 {name=l38 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2360 380 0 1 {name=l39 sig_type=std_logic lab=VSS}
+T {minimum, static logic} 2300 -470 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2100 -300 0 0 {name=l40 sig_type=std_logic lab=LA}
+C {lab_pin.sym} 2100 240 0 0 {name=l41 sig_type=std_logic lab=LB}
+T {Output on VDDL} 2500 -320 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2540 -120 0 0 {name=M32
 l=0.45u
 w=2u
 ng=1
@@ -367,7 +387,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 1700 0 0 {name=M33
+C {sg13g2_pr/sg13_hv_nmos.sym} 2540 20 0 0 {name=M33
 l=0.45u
 w=1u
 ng=1
@@ -375,159 +395,303 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 500 100 0 0 {name=p1 sig_type=std_logic lab=PBIAS}
-C {lab_pin.sym} 540 70 0 1 {name=p2 sig_type=std_logic lab=VDDH}
-C {lab_pin.sym} 540 130 0 1 {name=p3 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 540 100 0 1 {name=p4 sig_type=std_logic lab=VDDH}
-C {lab_pin.sym} 1340 100 0 0 {name=p5 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 1380 70 0 1 {name=p6 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 1380 130 0 1 {name=p7 sig_type=std_logic lab=DA}
-C {lab_pin.sym} 1380 100 0 1 {name=p8 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 1760 100 0 0 {name=p9 sig_type=std_logic lab=INM}
-C {lab_pin.sym} 1800 70 0 1 {name=p10 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 1800 130 0 1 {name=p11 sig_type=std_logic lab=DB}
-C {lab_pin.sym} 1800 100 0 1 {name=p12 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 80 300 0 0 {name=p13 sig_type=std_logic lab=VCAS}
-C {lab_pin.sym} 120 270 0 1 {name=p14 sig_type=std_logic lab=DA}
-C {lab_pin.sym} 120 330 0 1 {name=p15 sig_type=std_logic lab=OA}
-C {lab_pin.sym} 120 300 0 1 {name=p16 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 500 300 0 0 {name=p17 sig_type=std_logic lab=VCAS}
-C {lab_pin.sym} 540 270 0 1 {name=p18 sig_type=std_logic lab=DB}
-C {lab_pin.sym} 540 330 0 1 {name=p19 sig_type=std_logic lab=OB}
-C {lab_pin.sym} 540 300 0 1 {name=p20 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 920 300 0 0 {name=p21 sig_type=std_logic lab=PBIAS}
-C {lab_pin.sym} 960 270 0 1 {name=p22 sig_type=std_logic lab=VDDH}
-C {lab_pin.sym} 960 330 0 1 {name=p23 sig_type=std_logic lab=VCAS}
-C {lab_pin.sym} 960 300 0 1 {name=p24 sig_type=std_logic lab=VDDH}
-C {lab_pin.sym} 1340 300 0 0 {name=p25 sig_type=std_logic lab=VCAS}
-C {lab_pin.sym} 1380 270 0 1 {name=p26 sig_type=std_logic lab=VCAS}
-C {lab_pin.sym} 1380 330 0 1 {name=p27 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1380 300 0 1 {name=p28 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2180 300 0 0 {name=p29 sig_type=std_logic lab=OA}
-C {lab_pin.sym} 2220 270 0 1 {name=p30 sig_type=std_logic lab=OA}
-C {lab_pin.sym} 2220 330 0 1 {name=p31 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2220 300 0 1 {name=p32 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 80 500 0 0 {name=p33 sig_type=std_logic lab=OB}
-C {lab_pin.sym} 120 470 0 1 {name=p34 sig_type=std_logic lab=OB}
-C {lab_pin.sym} 120 530 0 1 {name=p35 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 120 500 0 1 {name=p36 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 920 500 0 0 {name=p37 sig_type=std_logic lab=STROBEB}
-C {lab_pin.sym} 960 470 0 1 {name=p38 sig_type=std_logic lab=VDDH}
-C {lab_pin.sym} 960 530 0 1 {name=p39 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} 960 500 0 1 {name=p40 sig_type=std_logic lab=VDDH}
-C {lab_pin.sym} 1340 500 0 0 {name=p41 sig_type=std_logic lab=STROBEB}
-C {lab_pin.sym} 1380 470 0 1 {name=p42 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} 1380 530 0 1 {name=p43 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1380 500 0 1 {name=p44 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2180 500 0 0 {name=p45 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} 2220 470 0 1 {name=p46 sig_type=std_logic lab=CS}
-C {lab_pin.sym} 2220 530 0 1 {name=p47 sig_type=std_logic lab=CT}
-C {lab_pin.sym} 2220 500 0 1 {name=p48 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 80 700 0 0 {name=p49 sig_type=std_logic lab=VDDH}
-C {lab_pin.sym} 120 670 0 1 {name=p50 sig_type=std_logic lab=CT}
-C {lab_pin.sym} 120 730 0 1 {name=p51 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 120 700 0 1 {name=p52 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 500 700 0 0 {name=p53 sig_type=std_logic lab=OA}
-C {lab_pin.sym} 540 670 0 1 {name=p54 sig_type=std_logic lab=PA}
-C {lab_pin.sym} 540 730 0 1 {name=p55 sig_type=std_logic lab=CS}
-C {lab_pin.sym} 540 700 0 1 {name=p56 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 920 700 0 0 {name=p57 sig_type=std_logic lab=OB}
-C {lab_pin.sym} 960 670 0 1 {name=p58 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 960 730 0 1 {name=p59 sig_type=std_logic lab=CS}
-C {lab_pin.sym} 960 700 0 1 {name=p60 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1340 700 0 0 {name=p61 sig_type=std_logic lab=VDDH}
-C {lab_pin.sym} 1380 670 0 1 {name=p62 sig_type=std_logic lab=XA}
-C {lab_pin.sym} 1380 730 0 1 {name=p63 sig_type=std_logic lab=PA}
-C {lab_pin.sym} 1380 700 0 1 {name=p64 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1760 700 0 0 {name=p65 sig_type=std_logic lab=VDDH}
-C {lab_pin.sym} 1800 670 0 1 {name=p66 sig_type=std_logic lab=XB}
-C {lab_pin.sym} 1800 730 0 1 {name=p67 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 1800 700 0 1 {name=p68 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2180 700 0 0 {name=p69 sig_type=std_logic lab=LB}
-C {lab_pin.sym} 2220 670 0 1 {name=p70 sig_type=std_logic lab=LA}
-C {lab_pin.sym} 2220 730 0 1 {name=p71 sig_type=std_logic lab=XA}
-C {lab_pin.sym} 2220 700 0 1 {name=p72 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 80 900 0 0 {name=p73 sig_type=std_logic lab=LA}
-C {lab_pin.sym} 120 870 0 1 {name=p74 sig_type=std_logic lab=LB}
-C {lab_pin.sym} 120 930 0 1 {name=p75 sig_type=std_logic lab=XB}
-C {lab_pin.sym} 120 900 0 1 {name=p76 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 500 900 0 0 {name=p77 sig_type=std_logic lab=LB}
-C {lab_pin.sym} 540 870 0 1 {name=p78 sig_type=std_logic lab=VDDH}
-C {lab_pin.sym} 540 930 0 1 {name=p79 sig_type=std_logic lab=LA}
-C {lab_pin.sym} 540 900 0 1 {name=p80 sig_type=std_logic lab=VDDH}
-C {lab_pin.sym} 920 900 0 0 {name=p81 sig_type=std_logic lab=LA}
-C {lab_pin.sym} 960 870 0 1 {name=p82 sig_type=std_logic lab=VDDH}
-C {lab_pin.sym} 960 930 0 1 {name=p83 sig_type=std_logic lab=LB}
-C {lab_pin.sym} 960 900 0 1 {name=p84 sig_type=std_logic lab=VDDH}
-C {lab_pin.sym} 1760 900 0 0 {name=p85 sig_type=std_logic lab=STROBE}
-C {lab_pin.sym} 1800 870 0 1 {name=p86 sig_type=std_logic lab=VDDH}
-C {lab_pin.sym} 1800 930 0 1 {name=p87 sig_type=std_logic lab=LA}
-C {lab_pin.sym} 1800 900 0 1 {name=p88 sig_type=std_logic lab=VDDH}
-C {lab_pin.sym} 2180 900 0 0 {name=p89 sig_type=std_logic lab=STROBE}
-C {lab_pin.sym} 2220 870 0 1 {name=p90 sig_type=std_logic lab=VDDH}
-C {lab_pin.sym} 2220 930 0 1 {name=p91 sig_type=std_logic lab=LB}
-C {lab_pin.sym} 2220 900 0 1 {name=p92 sig_type=std_logic lab=VDDH}
-C {lab_pin.sym} 80 1100 0 0 {name=p93 sig_type=std_logic lab=STROBE}
-C {lab_pin.sym} 120 1070 0 1 {name=p94 sig_type=std_logic lab=VDDH}
-C {lab_pin.sym} 120 1130 0 1 {name=p95 sig_type=std_logic lab=XA}
-C {lab_pin.sym} 120 1100 0 1 {name=p96 sig_type=std_logic lab=VDDH}
-C {lab_pin.sym} 500 1100 0 0 {name=p97 sig_type=std_logic lab=STROBE}
-C {lab_pin.sym} 540 1070 0 1 {name=p98 sig_type=std_logic lab=VDDH}
-C {lab_pin.sym} 540 1130 0 1 {name=p99 sig_type=std_logic lab=XB}
-C {lab_pin.sym} 540 1100 0 1 {name=p100 sig_type=std_logic lab=VDDH}
-C {lab_pin.sym} 1340 1100 0 0 {name=p101 sig_type=std_logic lab=LA}
-C {lab_pin.sym} 1380 1070 0 1 {name=p102 sig_type=std_logic lab=VDDH}
-C {lab_pin.sym} 1380 1130 0 1 {name=p103 sig_type=std_logic lab=R}
-C {lab_pin.sym} 1380 1100 0 1 {name=p104 sig_type=std_logic lab=VDDH}
-C {lab_pin.sym} 1760 1100 0 0 {name=p105 sig_type=std_logic lab=LA}
-C {lab_pin.sym} 1800 1070 0 1 {name=p106 sig_type=std_logic lab=R}
-C {lab_pin.sym} 1800 1130 0 1 {name=p107 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1800 1100 0 1 {name=p108 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2180 1100 0 0 {name=p109 sig_type=std_logic lab=LB}
-C {lab_pin.sym} 2220 1070 0 1 {name=p110 sig_type=std_logic lab=VDDH}
-C {lab_pin.sym} 2220 1130 0 1 {name=p111 sig_type=std_logic lab=S}
-C {lab_pin.sym} 2220 1100 0 1 {name=p112 sig_type=std_logic lab=VDDH}
-C {lab_pin.sym} 80 1300 0 0 {name=p113 sig_type=std_logic lab=LB}
-C {lab_pin.sym} 120 1270 0 1 {name=p114 sig_type=std_logic lab=S}
-C {lab_pin.sym} 120 1330 0 1 {name=p115 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 120 1300 0 1 {name=p116 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 920 1300 0 0 {name=p117 sig_type=std_logic lab=R}
-C {lab_pin.sym} 960 1270 0 1 {name=p118 sig_type=std_logic lab=VDDH}
-C {lab_pin.sym} 960 1330 0 1 {name=p119 sig_type=std_logic lab=QN1}
-C {lab_pin.sym} 960 1300 0 1 {name=p120 sig_type=std_logic lab=VDDH}
-C {lab_pin.sym} 1340 1300 0 0 {name=p121 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 1380 1270 0 1 {name=p122 sig_type=std_logic lab=QN1}
-C {lab_pin.sym} 1380 1330 0 1 {name=p123 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 1380 1300 0 1 {name=p124 sig_type=std_logic lab=VDDH}
-C {lab_pin.sym} 1760 1300 0 0 {name=p125 sig_type=std_logic lab=R}
-C {lab_pin.sym} 1800 1270 0 1 {name=p126 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 1800 1330 0 1 {name=p127 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1800 1300 0 1 {name=p128 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2180 1300 0 0 {name=p129 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 2220 1270 0 1 {name=p130 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 2220 1330 0 1 {name=p131 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2220 1300 0 1 {name=p132 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 80 1500 0 0 {name=p133 sig_type=std_logic lab=S}
-C {lab_pin.sym} 120 1470 0 1 {name=p134 sig_type=std_logic lab=VDDH}
-C {lab_pin.sym} 120 1530 0 1 {name=p135 sig_type=std_logic lab=QN2}
-C {lab_pin.sym} 120 1500 0 1 {name=p136 sig_type=std_logic lab=VDDH}
-C {lab_pin.sym} 500 1500 0 0 {name=p137 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 540 1470 0 1 {name=p138 sig_type=std_logic lab=QN2}
-C {lab_pin.sym} 540 1530 0 1 {name=p139 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 540 1500 0 1 {name=p140 sig_type=std_logic lab=VDDH}
-C {lab_pin.sym} 920 1500 0 0 {name=p141 sig_type=std_logic lab=S}
-C {lab_pin.sym} 960 1470 0 1 {name=p142 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 960 1530 0 1 {name=p143 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 960 1500 0 1 {name=p144 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1340 1500 0 0 {name=p145 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 1380 1470 0 1 {name=p146 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 1380 1530 0 1 {name=p147 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1380 1500 0 1 {name=p148 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2180 1500 0 0 {name=p149 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 2220 1470 0 1 {name=p150 sig_type=std_logic lab=VDDL}
-C {lab_pin.sym} 2220 1530 0 1 {name=p151 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 2220 1500 0 1 {name=p152 sig_type=std_logic lab=VDDL}
-C {lab_pin.sym} 80 1700 0 0 {name=p153 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 120 1670 0 1 {name=p154 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 120 1730 0 1 {name=p155 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 120 1700 0 1 {name=p156 sig_type=std_logic lab=VSS}
+T {wide for 1.08 V at ss_cold} 2650 -130 0 0 0.2 0.2 {}
+T {full 3.3 V gate drive} 2650 10 0 0 0.2 0.2 {}
+C {iopin.sym} 2560 -200 0 0 {name=p42 lab=VDDL}
+C {opin.sym} 2640 -50 0 0 {name=p43 lab=OUT}
+C {ipin.sym} 40 640 0 0 {name=p44 lab=STROBE}
+C {lab_pin.sym} 100 640 0 1 {name=l45 sig_type=std_logic lab=STROBE}
+C {ipin.sym} 40 680 0 0 {name=p46 lab=STROBEB}
+C {lab_pin.sym} 100 680 0 1 {name=l47 sig_type=std_logic lab=STROBEB}
+C {lab_wire.sym} 700 -60 0 0 {name=l48 sig_type=std_logic lab=OA}
+C {lab_wire.sym} 1060 -20 0 0 {name=l49 sig_type=std_logic lab=OB}
+C {lab_wire.sym} 620 -140 0 0 {name=l50 sig_type=std_logic lab=VCAS}
+C {lab_wire.sym} 1220 -160 0 0 {name=l51 sig_type=std_logic lab=PA}
+C {lab_wire.sym} 1560 300 0 0 {name=l52 sig_type=std_logic lab=PB}
+C {lab_wire.sym} 1310 150 0 0 {name=l53 sig_type=std_logic lab=CLK}
+C {lab_wire.sym} 2470 -270 0 0 {name=l54 sig_type=std_logic lab=QB}
+C {lab_wire.sym} 2400 310 0 0 {name=l55 sig_type=std_logic lab=Q}
+N 40 -540 2260 -540 {}
+N 40 540 2660 540 {}
+N 320 -490 320 -540 {}
+N 320 -460 340 -460 {}
+N 340 -460 340 -490 {}
+N 340 -490 320 -490 {}
+N 40 -460 280 -460 {}
+N 320 -430 320 -380 {}
+N 200 -350 200 -380 {}
+N 200 -380 240 -380 {}
+N 240 -380 320 -380 {}
+N 320 -380 380 -380 {}
+N 380 -380 420 -380 {}
+N 420 -380 420 -350 {}
+N 200 -320 240 -320 {}
+N 240 -320 240 -380 {}
+N 420 -320 380 -320 {}
+N 380 -320 380 -380 {}
+N 40 -320 160 -320 {}
+N 460 -320 560 -320 {}
+N 200 -290 200 -250 {}
+N 420 -290 420 -250 {}
+N 200 -220 240 -220 {}
+N 240 -220 240 -320 {}
+N 420 -220 380 -220 {}
+N 380 -220 380 -320 {}
+N 160 -220 130 -220 {}
+N 130 -220 130 -140 {}
+N 130 -140 490 -140 {}
+N 460 -220 490 -220 {}
+N 490 -220 490 -140 {}
+N 490 -140 620 -140 {}
+N 620 -490 620 -540 {}
+N 620 -460 640 -460 {}
+N 640 -460 640 -490 {}
+N 640 -490 620 -490 {}
+N 580 -460 550 -460 {}
+N 620 -430 620 -140 {}
+N 620 -140 620 370 {}
+N 580 400 580 370 {}
+N 580 370 620 370 {}
+N 620 430 620 540 {}
+N 620 400 640 400 {}
+N 640 400 640 430 {}
+N 640 430 620 430 {}
+N 200 430 200 540 {}
+N 200 400 220 400 {}
+N 220 400 220 430 {}
+N 220 430 200 430 {}
+N 420 430 420 540 {}
+N 420 400 400 400 {}
+N 400 400 400 430 {}
+N 400 430 420 430 {}
+N 200 -190 200 340 {}
+N 200 340 200 370 {}
+N 160 400 160 340 {}
+N 160 340 200 340 {}
+N 420 -190 420 340 {}
+N 420 340 420 370 {}
+N 460 400 460 340 {}
+N 460 340 420 340 {}
+N 100 200 100 180 {}
+N 100 180 200 180 {}
+N 100 260 100 540 {}
+N 520 200 520 180 {}
+N 520 180 420 180 {}
+N 520 260 520 540 {}
+N 900 -490 900 -540 {}
+N 900 -460 920 -460 {}
+N 920 -460 920 -490 {}
+N 920 -490 900 -490 {}
+N 860 -460 830 -460 {}
+N 900 -430 900 -380 {}
+N 780 -350 780 -380 {}
+N 780 -380 820 -380 {}
+N 820 -380 900 -380 {}
+N 900 -380 940 -380 {}
+N 940 -380 980 -380 {}
+N 980 -380 980 -350 {}
+N 780 -320 820 -320 {}
+N 820 -320 820 -380 {}
+N 980 -320 940 -320 {}
+N 940 -320 940 -380 {}
+N 780 430 780 540 {}
+N 780 400 800 400 {}
+N 800 400 800 430 {}
+N 800 430 780 430 {}
+N 980 430 980 540 {}
+N 980 400 960 400 {}
+N 960 400 960 430 {}
+N 960 430 980 430 {}
+N 780 -290 780 -160 {}
+N 780 -160 780 340 {}
+N 780 340 780 370 {}
+N 740 400 740 340 {}
+N 740 340 780 340 {}
+N 980 -290 980 300 {}
+N 980 300 980 340 {}
+N 980 340 980 370 {}
+N 1020 400 1020 340 {}
+N 1020 340 980 340 {}
+N 200 -60 700 -60 {}
+N 700 -60 700 -320 {}
+N 700 -320 740 -320 {}
+N 420 -20 1060 -20 {}
+N 1060 -20 1060 -320 {}
+N 1060 -320 1020 -320 {}
+N 1300 -490 1300 -540 {}
+N 1300 -460 1320 -460 {}
+N 1320 -460 1320 -490 {}
+N 1320 -490 1300 -490 {}
+N 1480 -490 1480 -540 {}
+N 1480 -460 1460 -460 {}
+N 1460 -460 1460 -490 {}
+N 1460 -490 1480 -490 {}
+N 1260 -460 1230 -460 {}
+N 1520 -460 1550 -460 {}
+N 1300 -100 1330 -100 {}
+N 1480 -100 1450 -100 {}
+N 1300 -430 1300 -300 {}
+N 1300 -300 1300 -130 {}
+N 1480 -430 1480 -300 {}
+N 1480 -300 1480 -130 {}
+N 1300 -300 1260 -300 {}
+N 1480 -300 1520 -300 {}
+N 1300 -70 1300 -40 {}
+N 1300 -40 1390 -40 {}
+N 1390 -40 1480 -40 {}
+N 1480 -40 1480 -70 {}
+N 1390 -10 1390 -40 {}
+N 1390 20 1420 20 {}
+N 1390 50 1390 90 {}
+N 1350 120 1320 120 {}
+N 1390 150 1390 540 {}
+N 1390 120 1410 120 {}
+N 1410 120 1410 150 {}
+N 1410 150 1390 150 {}
+N 780 -160 1220 -160 {}
+N 1220 -160 1220 -100 {}
+N 1220 -100 1260 -100 {}
+N 980 300 1560 300 {}
+N 1560 300 1560 -100 {}
+N 1560 -100 1520 -100 {}
+N 1200 70 1200 50 {}
+N 1200 100 1220 100 {}
+N 1220 100 1220 70 {}
+N 1220 70 1200 70 {}
+N 1200 230 1200 250 {}
+N 1200 200 1220 200 {}
+N 1220 200 1220 230 {}
+N 1220 230 1200 230 {}
+N 1160 100 1160 150 {}
+N 1160 150 1160 200 {}
+N 1160 150 1120 150 {}
+N 1200 130 1200 150 {}
+N 1200 150 1200 170 {}
+N 1200 150 1310 150 {}
+N 1310 150 1310 20 {}
+N 1310 20 1350 20 {}
+N 1780 -490 1780 -540 {}
+N 1780 -460 1800 -460 {}
+N 1800 -460 1800 -490 {}
+N 1800 -490 1780 -490 {}
+N 1740 -460 1710 -460 {}
+N 1780 -430 1780 -390 {}
+N 1700 -330 1700 -390 {}
+N 1700 -390 1780 -390 {}
+N 1780 -390 1860 -390 {}
+N 1860 -390 1860 -330 {}
+N 1860 -390 2020 -390 {}
+N 2020 -390 2020 -360 {}
+N 1980 -330 1950 -330 {}
+N 2020 -300 2020 -270 {}
+N 2020 -330 2040 -330 {}
+N 2040 -330 2040 -300 {}
+N 2040 -300 2020 -300 {}
+N 1700 -300 1730 -300 {}
+N 1860 -300 1830 -300 {}
+N 1700 -270 1700 -150 {}
+N 1860 -270 1860 -150 {}
+N 1660 -300 1640 -300 {}
+N 1640 -300 1640 -120 {}
+N 1640 -120 1660 -120 {}
+N 1900 -300 1920 -300 {}
+N 1920 -300 1920 -120 {}
+N 1920 -120 1900 -120 {}
+N 1700 -240 1920 -240 {}
+N 1860 -200 1640 -200 {}
+N 1920 -300 1950 -300 {}
+N 1640 -300 1610 -300 {}
+N 1620 -10 1620 -170 {}
+N 1620 -170 1700 -170 {}
+N 1940 -10 1940 -170 {}
+N 1940 -170 1860 -170 {}
+N 1580 20 1550 20 {}
+N 1980 20 2010 20 {}
+N 1620 50 1620 80 {}
+N 1620 80 1700 80 {}
+N 1700 80 1780 80 {}
+N 1780 80 1860 80 {}
+N 1860 80 1940 80 {}
+N 1940 80 1940 50 {}
+N 1700 -90 1700 80 {}
+N 1860 -90 1860 80 {}
+N 1780 80 1780 540 {}
+N 1700 -120 1730 -120 {}
+N 1860 -120 1830 -120 {}
+N 1620 20 1650 20 {}
+N 1940 20 1910 20 {}
+N 2220 -490 2220 -540 {}
+N 2220 -460 2240 -460 {}
+N 2240 -460 2240 -490 {}
+N 2240 -490 2220 -490 {}
+N 2220 -430 2220 -390 {}
+N 2220 -360 2250 -360 {}
+N 2220 -330 2220 -270 {}
+N 2220 -270 2220 -230 {}
+N 2220 -270 2340 -270 {}
+N 2340 -270 2340 -230 {}
+N 2220 -170 2220 -140 {}
+N 2220 -140 2340 -140 {}
+N 2340 -140 2340 -170 {}
+N 2220 -140 2220 -110 {}
+N 2220 -200 2240 -200 {}
+N 2340 -200 2360 -200 {}
+N 2220 90 2220 70 {}
+N 2220 120 2240 120 {}
+N 2240 120 2240 90 {}
+N 2240 90 2220 90 {}
+N 2220 150 2220 190 {}
+N 2220 220 2250 220 {}
+N 2220 250 2220 310 {}
+N 2220 310 2220 350 {}
+N 2220 310 2340 310 {}
+N 2340 310 2340 350 {}
+N 2220 410 2220 440 {}
+N 2220 440 2340 440 {}
+N 2340 440 2340 410 {}
+N 2220 440 2220 540 {}
+N 2220 380 2240 380 {}
+N 2340 380 2360 380 {}
+N 2180 -460 2140 -460 {}
+N 2140 -460 2140 -300 {}
+N 2140 -300 2140 -200 {}
+N 2140 -200 2180 -200 {}
+N 2140 -300 2100 -300 {}
+N 2180 120 2140 120 {}
+N 2140 120 2140 240 {}
+N 2140 240 2140 380 {}
+N 2140 380 2180 380 {}
+N 2140 240 2100 240 {}
+N 2180 -360 2160 -360 {}
+N 2160 -360 2160 -320 {}
+N 2160 -320 2400 -320 {}
+N 2400 -320 2400 310 {}
+N 2400 310 2340 310 {}
+N 2300 -200 2290 -200 {}
+N 2290 -200 2290 -320 {}
+N 2180 220 2160 220 {}
+N 2160 220 2160 180 {}
+N 2160 180 2420 180 {}
+N 2420 180 2420 -270 {}
+N 2420 -270 2340 -270 {}
+N 2300 380 2290 380 {}
+N 2290 380 2290 180 {}
+N 2560 -150 2560 -200 {}
+N 2560 -120 2580 -120 {}
+N 2580 -120 2580 -150 {}
+N 2580 -150 2560 -150 {}
+N 2520 -120 2500 -120 {}
+N 2500 -120 2500 20 {}
+N 2500 20 2520 20 {}
+N 2560 -90 2560 -50 {}
+N 2560 -50 2560 -10 {}
+N 2560 -50 2640 -50 {}
+N 2560 50 2560 540 {}
+N 2560 20 2580 20 {}
+N 2580 20 2580 50 {}
+N 2580 50 2560 50 {}
+N 2420 -270 2470 -270 {}
+N 2470 -270 2470 -50 {}
+N 2470 -50 2500 -50 {}
+N 40 640 100 640 {}
+N 40 680 100 680 {}
