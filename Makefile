@@ -6,6 +6,7 @@ PYTHON ?= python3
 BUILD := build
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
+LVS_NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/lvs/%.spice,$(SCHEMATICS))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/ms_ctrl.sv rtl/ms_ctrl_cosim.sv
@@ -14,7 +15,7 @@ RTL := rtl/ms_ctrl.sv rtl/ms_ctrl_cosim.sv
 
 all: netlists cosim layout proof
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(LVS_NETLISTS)
 
 # Run each netlister alone: xschem runs that start together can cut a hierarchical netlist short.
 $(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
@@ -22,6 +23,12 @@ $(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o $(@D) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 	@! grep -q "IS MISSING" $@ || { echo "$@ has a missing symbol"; exit 1; }
+
+# LVS holds the drawn cells against their netlists without the estimated wire loads, which the
+# extraction replaces and which have no layout of their own.
+$(BUILD)/lvs/%.spice: $(BUILD)/xschem/%.spice
+	@mkdir -p $(@D)
+	grep -v -i 'cparasitic' $< > $@
 
 cosim: $(BUILD)/ms_ctrl.vvp
 

@@ -9,7 +9,6 @@ import klayout.lay as lay
 BUILD = Path("build/layout")
 PICTURE = Path("doc/ms_quantizer_layout.png")
 POLY, POLYRES, EXTBLOCK = (5, 0), (128, 0), (111, 0)
-SLOT = (255, 0)
 
 
 def with_extblock(raw, cell, final):
@@ -31,41 +30,24 @@ def with_extblock(raw, cell, final):
     return final
 
 
-def picture(gds, slots, png):
-    """Render the picture in doc/ from the GDS, in the kit's colours, with the empty comparator slots outlined
-    on a scratch layer that exists only in the picture."""
+def picture(gds, png):
+    """Render the picture in doc/ from the GDS, in the kit's colours."""
     layout = db.Layout()
     layout.read(str(gds))
-    top = layout.top_cell()
-    names = []
-    if slots.exists():
-        for line in slots.read_text().split("\n"):
-            if line.strip():
-                name, *box = line.split()
-                top.shapes(layout.layer(*SLOT)).insert(db.DBox(*map(float, box)))
-                top.shapes(layout.layer(*SLOT)).insert(db.DText(f"{name} slot", db.DTrans(float(box[0]) + 4, float(box[1]) + 28)))
-                names.append(name)
     view = lay.LayoutView()
     view.show_layout(layout, False)
     view.load_layer_props(str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
-    if names:
-        outline = lay.LayerPropertiesNode()
-        outline.source = f"{SLOT[0]}/{SLOT[1]}"
-        outline.frame_color = outline.fill_color = 0xFFFFFF
-        outline.dither_pattern = 1
-        outline.width = 2
-        view.insert_layer(view.end_layers(), outline)
     view.max_hier()
     view.zoom_fit()
     view.save_image(str(png), 800, 800)
-    print(f"{png}: rendered from {gds}, slots {' '.join(names) or 'none'}")
+    print(f"{png}: rendered from {gds}")
 
 
 def main():
     raw = BUILD / "ms_quantizer.raw.gds"
-    for cell in ("ms_ladder", "ms_quantizer"):
+    for cell in ("ms_ladder", "ms_comp", "ms_quantizer"):
         with_extblock(raw, cell, BUILD / f"{cell}.gds")
-    picture(BUILD / "ms_quantizer.gds", BUILD / "ms_quantizer.slots", PICTURE)
+    picture(BUILD / "ms_quantizer.gds", PICTURE)
 
 
 if __name__ == "__main__":

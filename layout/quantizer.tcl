@@ -7,8 +7,8 @@ random seed 1
 
 # Painting
 
-# Metal2 stays inside the device cells, Metal3 runs mostly vertical and Metal4 horizontal, Metal5 carries
-# the supplies and TopMetal1 only the capacitor's top plate.
+# Metal2 stays inside the device cells but for the comparator loads' drain stubs, Metal3 runs mostly
+# vertical and Metal4 horizontal, Metal5 carries the supplies and TopMetal1 only the capacitor's top plate.
 
 proc um {value} {
     return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
@@ -125,11 +125,19 @@ proc widen {name} {
     rect metal2 [expr {$xg - 0.115}] [expr {$y + $w + 0.665}] [expr {$xg + 0.115}] [expr {$y + $w + 1.295}]
 }
 
+# Grow both strips of a narrow device outwards, which meets the Metal2 minimum area
+proc grow {name} {
+    set y [middle $name]
+    rect metal2 [expr {[left $name] - 0.35}] [expr {$y - 0.2}] [expr {[left $name] + 0.1}] [expr {$y + 0.2}]
+    rect metal2 [expr {[right $name] - 0.1}] [expr {$y - 0.2}] [expr {[right $name] + 0.35}] [expr {$y + 0.2}]
+}
+
 # Join a supply-side strip to the guard ring beside it with Metal1
 proc bridge {name side} {
     lassign $::device($name) x y w l
     set x2 [expr {$side eq "left" ? $x + 0.4 : $x + $l + 1.0}]
-    rect metal1 [edge $name $side] [expr {$y + 0.8}] $x2 [expr {$y + $w + 0.38}]
+    set half [expr {max($w - 0.42, 0.16) / 2.0}]
+    rect metal1 [edge $name $side] [expr {[middle $name] - $half}] $x2 [expr {[middle $name] + $half}]
 }
 
 # Drop from a terminal (a strip at height Y, or a gate pad) on Metal3 to a Metal4 track
@@ -477,11 +485,353 @@ proc ladder {} {
     pin FB metal4 2.1 $fb
 }
 
+# Comparator: preamplifier, second stage, double-tail latch, SR latch and output inverter, cell ms_comp
+
+# Connect terminals {x y} to one Metal4 track through Metal3 drops, the track spanning them all
+proc link {track terminals {reach {}}} {
+    set xs $reach
+    foreach {x y} $terminals {
+        drop $x $y $track
+        lappend xs $x
+    }
+    set xs [lsort -real $xs]
+    path metal4 0.3 [list [lindex $xs 0] $track [lindex $xs end] $track]
+}
+
+# Run a Metal3 spine with a via onto each of its tracks
+proc spine {x tracks} {
+    set ys [lsort -real $tracks]
+    path metal3 0.2 [list $x [lindex $ys 0] $x [lindex $ys end]]
+    foreach y $ys { via 3 $x $y }
+}
+
+# Join two strips at their middles with Metal3
+proc jumper {x1 y1 x2 y2} {
+    contact $x1 $y1
+    contact $x2 $y2
+    set xm [expr {($x1 + $x2) / 2.0}]
+    path metal3 0.2 [list $x1 $y1 $xm $y1 $xm $y2 $x2 $y2]
+}
+
+# Contact a widened gate pad away from the strips' contacts
+proc high {name} {
+    lassign $::device($name) x y w l
+    return [expr {[top $name] + ($w < 1 ? 0.2 : 0.0)}]
+}
+
+proc low {name} {
+    lassign $::device($name) x y w l
+    return [expr {[bottom $name] - ($w < 1 ? 0.2 : 0.0)}]
+}
+
+proc comparator {} {
+    load ms_comp
+    box values 0 0 0 0
+
+    # place the input pair: ten units a side in A B B A order, dummies at both ends, cascodes between
+    set ya 42.0
+    set order {A B B A A B B A A B B A A B B A A B B A}
+    mos sg13_hv_pmos dl 2.6 $ya 15 3.3
+    for {set k 0} {$k < 20} {incr k} {
+        set x [expr {$k < 10 ? 2.6 + 4.7 * ($k + 1) : 66.3 + 4.7 * ($k - 10)}]
+        mos sg13_hv_pmos u$k $x $ya 15 3.3
+    }
+    mos sg13_hv_pmos dr 113.3 $ya 15 3.3
+    row sg13_hv_pmos {c1a c2a c2b c1b} 55.5 $ya 10 1
+
+    # place the second stage, the tails and the cascode bias in the PMOS band
+    set yb 27.0
+    row sg13_hv_pmos {m5a m6a m6b m5b} 59.5 $yb 10 2.5
+    row sg13_hv_pmos {mta mt2 mtb} 79.0 $yb 8 4
+    mos sg13_hv_pmos mc1 96.4 $yb 2 4
+
+    # place the diode loads as halves stacked A B B A, the cascode bias diode above them
+    foreach name {m3a m4a m4b m3b} k {0 1 2 3} {
+        mos sg13_hv_nmos $name 2.6 [expr {1.4 + 2.18 * $k}] 1 50
+    }
+    foreach name {m5la m6la m6lb m5lb} k {0 1 2 3} {
+        mos sg13_hv_nmos $name 2.6 [expr {11.32 + 1.68 * $k}] 0.5 50
+    }
+    mos sg13_hv_nmos mc2 2.6 19.4 1 30
+
+    # place the latch rows: NMOS at the bottom, integrating pair and latch inputs, PMOS above
+    set y1 3.6
+    set y2 9.2
+    set y3 16.8
+    mos sg13_hv_nmos m7 64.0 $y1 1 0.45
+    mos sg13_hv_nmos m7l 66.85 $y1 0.5 1
+    row sg13_hv_nmos {ms2 m12n m22 m23 m27 m26} 79.0 $y1 0.5 0.45
+    row sg13_hv_nmos {m15 m16} 91.3 $y1 1 0.5
+    mos sg13_hv_nmos m33 110.0 $y1 1 0.45
+    row sg13_hv_nmos {m8 m9} 63.9 $y2 4 2
+    mos sg13_hv_nmos m17 60.3 $y2 2 1
+    mos sg13_hv_nmos m18 71.9 $y2 2 1
+    row sg13_hv_pmos {ms1 m20 m21} 79.0 $y3 1 0.45
+    row sg13_hv_pmos {m13 m14} 84.55 $y3 1 0.5
+    row sg13_hv_pmos {m25 m24} 88.35 $y3 1 0.45
+    mos sg13_hv_pmos m12 92.05 $y3 1 1
+    mos sg13_hv_pmos m10 63.2 $y3 0.5 0.45
+    mos sg13_hv_pmos m11 69.55 $y3 0.5 0.45
+    mos sg13_hv_pmos m32 110.0 $y3 2 0.45
+    foreach name {m7 m7l ms2 m12n m22 m23 m27 m26 m15 m16 m33 ms1 m20 m21 m13 m14 m25 m24 m10 m11 m32} {
+        widen $name
+    }
+    foreach name {m5la m6la m6lb m5lb m7l ms2 m12n m22 m23 m27 m26 m10 m11} {
+        grow $name
+    }
+
+    # wire the input pair: tails bridged to the rings, drains and gates to tracks over the row
+    set pair {}
+    set drain {A {} B {}}
+    set gates {A {} B {}}
+    for {set k 0} {$k < 20} {incr k} {
+        set side [lindex $order $k]
+        bridge u$k right
+        lappend pair [right u$k] [middle u$k]
+        dict lappend drain $side [left u$k] [middle u$k]
+        dict lappend gates $side [gate u$k] [bottom u$k]
+    }
+    link 52.4 $pair
+    link 48.0 [dict get $gates A] 0.0
+    link 44.0 [dict get $gates B] 0.0
+    foreach name {dl dr} {
+        bridge $name left
+        bridge $name right
+        contact [gate $name] [top $name]
+        contact [left $name] [middle $name]
+        path metal3 0.2 [list [gate $name] [top $name] [left $name] [top $name] [left $name] [middle $name]]
+    }
+
+    # join the cascodes' ring to both halves of the pair's, all on the tail node
+    foreach x {54.3 65.1} {
+        rect metal1 $x 46.9 [expr {$x + 1.2}] 47.3
+    }
+
+    # wire the cascodes: sources to the pair's drains, drains down to the load tracks, gates to VCAS
+    set oa 39.5
+    set ob 40.1
+    set vcas 40.7
+    set tail 41.3
+    link 54.0 [concat [dict get $drain A] [right c1a] [middle c1a] [right c1b] [middle c1b]]
+    link 55.2 [concat [dict get $drain B] [right c2a] [middle c2a] [right c2b] [middle c2b]]
+    foreach name {c1a c2a c2b c1b} track [list $oa $ob $ob $oa] {
+        drop [left $name] [middle $name] $track
+        drop [gate $name] [bottom $name] $vcas
+    }
+
+    # wire the second stage: gates from the load tracks, drains down to PA and PB, sources to net4
+    set pa 22.0
+    set pb 22.6
+    set net4 25.4
+    foreach name {m5a m6a m6b m5b} track [list $oa $ob $ob $oa] down [list $pa $pb $pb $pa] {
+        drop [gate $name] [top $name] $track
+        drop [left $name] [middle $name] $down
+        drop [right $name] [middle $name] $net4
+        bridge $name right
+    }
+
+    # give OB's track OA's length, since OA's column starts lower
+    path metal4 0.3 [list 54.8 $oa [gate m5b] $oa]
+    path metal4 0.3 [list 55.4 $ob [expr {[gate m5b] + 0.6}] $ob]
+
+    # wire the tails and the cascode bias: gates to PBIAS, drains to the pair's tail, net4 and VCAS
+    foreach name {mta mt2 mtb mc1} {
+        bridge $name right
+        drop [gate $name] [top $name] 36.0
+    }
+    path metal4 0.3 [list 0.0 36.0 [gate mc1] 36.0]
+    foreach name {mta mtb} { drop [left $name] [middle $name] $tail }
+    foreach name {u9 u10} {
+        path metal3 0.2 [list [right $name] [middle $name] [right $name] $tail]
+        via 3 [right $name] $tail
+    }
+    path metal4 0.3 [list [right u9] $tail [left mtb] $tail]
+    drop [left mt2] [middle mt2] $net4
+    path metal4 0.3 [list [right m5a] $net4 [left mt2] $net4]
+    drop [left mc1] [middle mc1] $vcas
+
+    # wire the diode loads: each half's gate to its drain, the drains out on Metal2 to the columns
+    set columns {m3a 54.8 m4a 55.4 m4b 55.4 m3b 54.8 m5la 56.0 m6la 56.6 m6lb 56.6 m5lb 56.0}
+    foreach {name x} $columns {
+        bridge $name left
+        contact [gate $name] [top $name]
+        contact [right $name] [middle $name]
+        path metal3 0.2 [list [gate $name] [top $name] [right $name] [top $name] [right $name] [middle $name]]
+        path metal2 0.2 [list [right $name] [middle $name] $x [middle $name]]
+        via 2 $x [middle $name]
+    }
+    path metal3 0.2 [list 54.8 [middle m3a] 54.8 $oa]
+    path metal3 0.2 [list 55.4 [middle m4a] 55.4 $ob]
+    path metal3 0.2 [list 56.0 [middle m5la] 56.0 $pa]
+    path metal3 0.2 [list 56.6 [middle m6la] 56.6 $pb]
+    foreach {x y} [list 54.8 $oa 55.4 $ob 56.0 $pa 56.6 $pb] { via 3 $x $y }
+    bridge mc2 left
+    contact [gate mc2] [top mc2]
+    contact [right mc2] [middle mc2]
+    path metal3 0.2 [list [gate mc2] [top mc2] [right mc2] [top mc2] [right mc2] [middle mc2]]
+    path metal3 0.2 [list [right mc2] [top mc2] [right mc2] $vcas]
+    via 3 [right mc2] $vcas
+    path metal4 0.3 [list [right mc2] $vcas [left mc1] $vcas]
+
+    # wire the integrating pair mirrored about x 67.3: gates up to PA and PB, sources to net5
+    drop [gate m8] [top m8] $pa
+    drop [gate m9] [top m9] $pb
+    path metal4 0.3 [list 56.0 $pa [left m5b] $pa]
+    path metal4 0.3 [list 56.6 $pb [expr {[left m5b] + 0.6}] $pb]
+    link 6.8 [list [right m8] [middle m8] [left m9] [middle m9]] 63.0
+    drop [left m7] [middle m7] 2.6
+    path metal4 0.3 [list 63.0 2.6 [left m7] 2.6]
+    path metal3 0.2 {63.0 2.6 63.0 6.8}
+    via 3 63.0 2.6
+    via 3 63.0 6.8
+
+    # wire FA and FB on one track over the pair, each side to its precharge device and latch input
+    set integrate 15.2
+    link $integrate [list [left m8] [middle m8] [right m10] [middle m10] [gate m17] [top m17]]
+    link $integrate [list [right m9] [middle m9] [left m11] [middle m11] [gate m18] [top m18]]
+    bridge m10 left
+    bridge m11 right
+    bridge m17 right
+    bridge m18 left
+    link 19.0 [list [gate m10] [high m10] [gate m11] [high m11]] 77.0
+    path metal3 0.2 {77.0 19.0 77.0 28.0}
+    via 3 77.0 19.0
+    via 3 77.0 28.0
+    path metal4 0.3 {0.0 28.0 77.0 28.0}
+
+    # wire the clocked tail over its limiter, the limiter's gate up to VDDH
+    jumper [right m7] [middle m7] [left m7l] [middle m7l]
+    bridge m7l right
+    stack [gate m7l] [high m7l] 2 5
+    path metal5 0.6 [list [gate m7l] [high m7l] [gate m7l] 33.0]
+
+    # wire the latch inputs' drains up to LA and LB, the latch tracks between the rows
+    set la2 13.4
+    set lb2 12.8
+    set net7 15.2
+    set qb2 15.8
+    set q2 16.4
+    drop [left m17] [middle m17] $la2
+    drop [right m18] [middle m18] $lb2
+
+    # wire the clock inverter and the latch tail: STROBEB under the loads and up the gap at x 77.6, clear of
+    # PA and PB, and CLK up its own column
+    set clk 6.2
+    bridge ms2 right
+    bridge m12n right
+    bridge ms1 right
+    bridge m12 right
+    link 2.6 [list [gate ms2] [low ms2] [gate m12n] [low m12n]] 77.6
+    path metal4 0.3 {0.0 24.0 10.0 24.0}
+    path metal3 0.2 {10.0 24.0 10.0 0.6}
+    path metal4 0.3 {10.0 0.6 77.6 0.6}
+    path metal3 0.2 {77.6 0.6 77.6 24.0}
+    foreach {x y} {10.0 24.0 10.0 0.6 77.6 0.6 77.6 2.6 77.6 24.0} { via 3 $x $y }
+    foreach name {ms1 m12} { drop [gate $name] [top $name] 24.0 }
+    path metal4 0.3 [list 77.6 24.0 [gate m12] 24.0]
+    contact [left ms2] [middle ms2]
+    contact [left ms1] [middle ms1]
+    path metal3 0.2 [list [left ms2] [middle ms2] [left ms2] [middle ms1]]
+    via 3 [left ms2] $clk
+    drop [gate m7] [top m7] $clk
+    path metal4 0.3 [list [gate m7] $clk [left ms2] $clk]
+
+    # wire the regenerative latch and the SR latch through spines between the rows and the output stage
+    set spines {Q 101.0 LA 101.6 LB 102.2 QB 102.8 NET7 103.4}
+    set terminals [dict create]
+    foreach {net name side track} [list \
+        NET7 m12n left $clk  NET7 m13 right $net7  NET7 m14 left $net7  NET7 m12 left $net7 \
+        LA m13 left $la2  LB m14 right $lb2  QB m21 right $qb2  Q m25 left $q2 \
+        QB m22 left 2.6  QB m23 left 2.6  Q m27 right 0.8  Q m26 right 0.8  LA m15 left 1.4  LB m16 right 2.0] {
+        drop [$side $name] [middle $name] $track
+        dict lappend terminals $net $track [$side $name]
+    }
+    foreach {net name side track} [list \
+        LA m22 high 7.4  Q m23 high 6.8  QB m27 high 8.6  LB m26 high 8.0  LB m15 top 8.0  LA m16 top 7.4 \
+        LA m20 top 20.4  Q m21 top 19.8  LB m13 top 21.0  LA m14 top 20.4  QB m25 top 21.6  LB m24 top 21.0 \
+        QB m32 top 21.6  QB m33 low 2.6] {
+        drop [gate $name] [$side $name] $track
+        dict lappend terminals $net $track [gate $name]
+    }
+    dict lappend terminals LA $la2 [left m17]
+    dict lappend terminals LB $lb2 [left m17]
+
+    # lengthen LB's tracks to LA's, whose terminals lie further left
+    foreach {net track x} {LB 2.0 92.4 LB 8.0 84.2 LB 21.0 82.4} {
+        dict lappend terminals $net $track $x
+    }
+    foreach {net x} $spines {
+        set tracks {}
+        foreach {track xt} [dict get $terminals $net] {
+            dict lappend tracks $track $xt
+        }
+        foreach {track xs} $tracks {
+            set xs [lsort -real [concat $xs $x]]
+            path metal4 0.3 [list [lindex $xs 0] $track [lindex $xs end] $track]
+        }
+        spine $x [dict keys $tracks]
+    }
+    bridge m20 left
+    bridge m24 right
+    jumper [right m20] [middle m20] [left m21] [middle m21]
+    jumper [right m25] [middle m25] [left m24] [middle m24]
+    foreach name {m22 m23 m15} { bridge $name right }
+    foreach name {m27 m26 m16} { bridge $name left }
+
+    # wire the output inverter on VDDL, OUT out to the right edge
+    bridge m32 right
+    bridge m33 right
+    contact [left m33] [middle m33]
+    contact [left m32] [middle m32]
+    path metal3 0.2 [list [left m33] [middle m33] [left m33] [middle m32]]
+    via 3 [left m33] 14.0
+    path metal4 0.3 [list [left m33] 14.0 118.0 14.0]
+    path metal3 0.2 [list 118.0 14.0 118.0 30.0]
+    via 3 118.0 14.0
+    via 3 118.0 30.0
+    path metal4 0.3 [list 118.0 30.0 120.0 30.0]
+
+    # tie the rings: VSS on Metal5 along the bottom, VDDH on Metal5 at y 33, VDDL on Metal4 to the right edge
+    set vss {}
+    foreach {x1 y1 x2 y2} {2.6 10.12 2.6 11.32 2.6 18.04 2.6 19.4 65.85 3.6 66.85 3.6 90.1 3.6 91.3 3.6} {
+        path metal1 0.16 [list $x1 $y1 $x2 $y2]
+    }
+    foreach {name side} {m3a left m7 left m16 right m33 right m9 right m17 left m18 right} {
+        lappend vss [tie $name $side]
+    }
+    foreach point $vss {
+        path metal5 0.6 [list {*}$point [lindex $point 0] 0.4]
+    }
+    path metal5 0.8 [list [lindex $vss 0 0] 0.4 120.0 0.4]
+    set vddh {}
+    foreach {name side} {mta left mc1 right m12 right} {
+        lappend vddh [tie $name $side]
+    }
+
+    # tie the precharge rings low on their sides, clear of the strips' pads
+    foreach x [list [expr {[edge m10 left] - 0.1}] [expr {[edge m11 right] + 0.1}]] {
+        stack $x [expr {$y3 + 0.2}] 1 5
+        lappend vddh [list $x [expr {$y3 + 0.2}]]
+    }
+    foreach point $vddh {
+        path metal5 0.6 [list {*}$point [lindex $point 0] 33.0]
+    }
+    path metal5 1.0 [list 0.0 33.0 [lindex $vddh 1 0] 33.0]
+    set x [expr {[edge m32 right] + 0.1}]
+    stack $x [middle m32] 1 4
+    path metal4 0.3 [list $x [middle m32] 120.0 [middle m32]]
+
+    # label the ports for the cell's own extraction
+    foreach {net layer x y} [list INP metal4 0.1 48.0 INM metal4 0.1 44.0 PBIAS metal4 0.1 36.0 STROBE metal4 0.1 28.0 \
+        STROBEB metal4 0.1 24.0 OUT metal4 119.9 30.0 VDDL metal4 119.9 [middle m32] VDDH metal5 0.2 33.0 VSS metal5 119.8 0.4] {
+        pin $net $layer $x $y
+    }
+}
+
 # Quantizer top: the ladder and four comparator slots, cell ms_quantizer
 
-# Each slot is 120 um by 60 um with its lower left corner at (130, y). Its nets reach the slot's left edge
-# at the heights in entry, and OUT leaves the right edge 30 um up. The comparator is not drawn yet: its own
-# procedure will place one cell in each slot, and until then the slots stay empty.
+# Each slot is 120 um by 60 um with its lower left corner at (130, y) and holds one ms_comp. Its nets reach
+# the slot's left edge at the heights in entry, and OUT leaves the right edge 30 um up.
 set slots {xup 189 UP TUP xsp 126 SP TSP xsn 63 SN TSN xun 0 UN TUN}
 set entry {INP 48 INM 44 PBIAS 36 STROBE 28 STROBEB 24}
 
@@ -497,19 +847,24 @@ proc quantizer {} {
     stack 2.1 229.08 4 5
     path metal5 0.6 {2.1 229.08 2.1 209.0 3.39 209.0}
 
-    # run the shared nets down the channel between the ladder and the slots
-    set trunk {IP_Q 125.2 ELEC 126.0 STROBE 126.8 STROBEB 127.6}
-    path metal3 0.3 [list 119.4 246.85 125.2 246.85]
+    # run the shared nets down the channel between the ladder and the slots, with IP_Q between ELEC and the
+    # strobes: ELEC beside STROBE took about 19 fF of strobe edge straight into the comparators' inputs
+    set trunk {ELEC 125.2 IP_Q 126.0 STROBE 126.8 STROBEB 127.6}
+    path metal3 0.3 [list 119.4 246.85 124.6 246.85]
+    via 3 124.6 246.85
+    path metal4 0.3 [list 124.6 246.85 126.0 246.85]
+    via 3 126.0 246.85
     foreach {net x} $trunk {
         path metal3 0.3 [list $x 20.0 $x 252.0]
     }
 
-    # bring each threshold and the shared nets to the left edge of its slot
-    set file [open $build/ms_quantizer.slots w]
+    # place a comparator in each slot, then bring its threshold and the shared nets to its left edge
     set taps {TUP 156.6 TSP 128.6 TSN 86.6 TUN 51.6}
     set jogs {TUP 121.5 TSP 122.3 TSN 123.1 TUN 123.9}
     foreach {name y0 out tap} $slots {
-        puts $file "$name 130 $y0 250 [expr {$y0 + 60}]"
+        box values 130um ${y0}um 130um ${y0}um
+        getcell ms_comp child 0 0
+        identify $name
         set pins [expr {$out in {UP SP} ? "INP ELEC INM $tap" : "INP $tap INM ELEC"}]
         foreach {pin net} [concat $pins {PBIAS IP_Q STROBE STROBE STROBEB STROBEB}] {
             set y [expr {$y0 + [dict get $entry $pin]}]
@@ -526,13 +881,20 @@ proc quantizer {} {
         }
         path metal4 0.3 [list 250.0 [expr {$y0 + 30}] 256.0 [expr {$y0 + 30}]]
         pin $out metal4 255.9 [expr {$y0 + 30}]
+
+        # join the comparator's supplies: VDDH to the ladder's rail, VSS and VDDL to the verticals on the right
+        path metal5 1.0 [list 118.0 [expr {$y0 + 33}] 130.0 [expr {$y0 + 33}]]
+        path metal5 0.8 [list 250.0 [expr {$y0 + 0.4}] 251.5 [expr {$y0 + 0.4}]]
+        path metal4 0.3 [list 250.0 [expr {$y0 + 18.39}] 254.0 [expr {$y0 + 18.39}]]
+        via 4 254.0 [expr {$y0 + 18.39}]
     }
-    close $file
 
     # extend the supplies over the slots: VDDH along the top, VSS along the bottom, VDDL down the right
     path metal5 2.0 {117.0 250.5 256.0 250.5}
     path metal5 1.0 {-3.0 -4.0 256.0 -4.0}
     path metal5 1.0 {254.0 0 254.0 248.0}
+    path metal5 1.0 {251.5 -4.0 251.5 189.4}
+    path metal5 1.0 {118.0 32.5 118.0 40.5}
 
     # label the ports on top-level metal
     foreach {net x} $trunk {
@@ -555,6 +917,7 @@ proc quantizer {} {
 cellname rename (UNNAMED) ms_mux4
 mux
 ladder
+comparator
 quantizer
 gds write $build/ms_quantizer.raw.gds
 quit -noprompt

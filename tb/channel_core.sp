@@ -47,10 +47,10 @@ xch vddh vddl 0 ibias vmid elec
 + safe cal_done busy fault ms_channel
 
 * A relative tolerance of 1e-3 and the default truncation tolerance of 7, which ngspice drops to 1
-* when XSPICE devices are present, cut a clock of the pulse from 62 to 14 time points. An absolute
-* current tolerance of 100 pA saves a fifth of the Newton iterations and moves the charge on the
-* 100 nF by well under a microvolt.
-.options reltol=1e-3 xtrtol=7 abstol=1e-10
+* when XSPICE devices are present, cut a clock of the pulse from 62 to 14 time points.
+* Some ss_cold mismatch samples found no operating point, not even by gmin and source stepping. A 1 TOhm
+* shunt on every node lets gmin stepping finish and moves about 2 fC over the run.
+.options reltol=1e-3 xtrtol=7 rshunt=1e12
 
 .save v(vddl) v(elec) v(ecap) v(vmid) v(clk) v(xch.en_a_l) v(xch.push_l) v(xch.pull_l) v(xch.strobe_l) v(fault) i(vddh)
 .tran 200n {tstop}

@@ -90,7 +90,6 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 T {long: gain 9.4; 100 um2 a load} 230 470 0 0 0.2 0.2 {}
-T {OA, OB cross the pair} 530 270 0 0 0.2 0.2 {}
 T {Second preamplifier} 740 -660 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 880 -460 0 0 {name=MT2
 l=4u

@@ -129,6 +129,39 @@ source pin instead of onto the source wire, so every body was unconnected, and n
 match against the old netlist. Reading the netlist caught it. The same netgen comparison did flag a body
 moved to another net and a width changed by 10 % when they were planted in a copy.
 
+**Narrow strips under the Metal2 minimum area.** The source and drain strips of the 0.5 um devices in
+the comparator gave 26 M2.d errors. Each such strip now gets a 0.45 x 0.4 um Metal2 pad grown outward.
+
+**Bridges too thin on narrow devices.** The strip-to-ring Metal1 bridge came out 0.08 um tall on 0.5 um
+devices (13 M1.a errors). It is now at least 0.16 um tall, centred on the strip.
+
+**Ring ties beside grown pads.** Via stacks at a ring's mid-height sat 0.06 um from the grown pads
+(M2.b). Those rings now join a neighbour's ring with Metal1 or are tied low on their sides.
+
+**Unbalanced integrating nodes.** The first routing ran FA and FB 30 um on adjacent tracks to their
+precharge devices in the latch area, and FB picked up 3 fF from LA (9.3 against 12.0 fF). Mirroring the
+integrating pair, its precharge devices and XM17/XM18 about one axis brought them to 3.54 and 3.67 fF.
+
+**Latch node beside the latch tail.** LA's track ran next to the latch tail's, 3.95 fF against 0.55 fF
+on LB. The track order is now Q, LA, LB, QB, and LB's tracks are lengthened to LA's.
+
+**Strobe edges on the signal nets.** STROBEB crossed the second stage and coupled 0.66 fF into PB and
+0.28 fF into PA. It now runs under the loads (0.22 and 0.23 fF). ELEC ran beside STROBE in the channel
+between the ladder and the comparators and took 19 fF of strobe edge. IP_Q now runs between them, because
+an edge on the bias node is rejected by the pair while one on ELEC enters the input.
+
+**Drawn against schematic.** Without mismatch the drawn and extracted quantizer moves each threshold by
+at most 0.075 mV from the schematic (`signoff sim signoff/quantizer.toml quantizer --corner C` against
+`signoff sim signoff/maystim.toml quantizer --corner C --samples 0`):
+
+| corner | schematic UP / SP / SN / UN (mV) | extracted UP / SP / SN / UN (mV) |
+|---|---|---|
+| tt | +0.015 / -0.015 / -0.015 / -0.015 | -0.060 / -0.030 / -0.030 / -0.060 |
+| ss_cold | -0.075 / -0.015 / +0.015 / +0.075 | -0.118 / -0.058 / -0.028 / +0.003 |
+| ff_hot | +0.075 / -0.015 / -0.015 / -0.075 | +0.033 / -0.027 / -0.027 / -0.087 |
+
+An extracted run took 7 to 15 minutes with the machine loaded, a schematic run 2 to 3.5 minutes.
+
 **Unit order in the ladder column.** The units run as the chain itself (U24 down to U1, VMID, L1 down to
 L24) with two dummies at each end, and R_REF's 30 segments stand in two halves of 15 on either side of
 the column. Interleaving upper and lower units would move both sides' centroids toward one end and add
@@ -173,6 +206,15 @@ first 110 clocks of the same deck. A sine clock squared by the kit buffer took a
 accepted points (2.5 s). Restoring ngspice's default truncation tolerance of 7 (`xtrtol=7`), which it
 drops to 1 whenever XSPICE devices are present, took it further to 14 points (1.0 s), and the recovery
 sample after reset from 229 to 100 points. The channel decks use both.
+
+**Channel run still over its time.** With the double-tail comparator (C1) the tt run took 12 minutes of
+one core (residual 2.46 mV), and stepping half a burst between the windows, which removes about 21 sample
+clocks, took it to 10 minutes (2.48 mV). Two more tolerances were tried on the same deck. A maximum step
+of 1 us saved 2 % and moved the residual by 0.16 mV, so it was dropped. An abstol of 100 pA cut a pulse
+clock's Newton iterations from 111 to 88, and the decks keep it. What remains is the cost of each Newton
+iteration, about 12 ms for 942 devices and 5618 equations with the machine shared, at about 9 Newton
+iterations a time point, so an idle clock still costs about 1 s. The 3-minute target is not met, and the
+CI figures stand in the README.
 
 **Double clocking through the input bridge.** The channel's adc_bridge first had separate low and high
 thresholds (0.45 and 0.63 V). An input between them reads as unknown, and Icarus takes both 0 to X and
