@@ -61,11 +61,8 @@ controller's Icarus bench (``make test``). Where the covering run does not exist
    * - R7
      - About 120 runs at the planned times would pass CI's time on two cores.
      - risks CI
-     - Not met. The channel deck holds about 830 PSP and r3_cmc devices, and a run takes about 19 minutes at
-       tt and over 35 at ss_cold with eight to eleven runs sharing the 8-core machine, against the 3 minutes planned. A quantizer run
-       takes about a minute under the same load. The controller strobes only on sample clocks, which took
-       the channel run from about 400 to about 60 time points for each clock without a decision. CI
-       prints its wall time.
+     - Not met. A channel run at tt takes about 10 minutes of one core (C2), against the 3 minutes
+       planned, so CI needs far more than 150 CPU minutes. CI prints its wall and CPU time.
      - CI log; the README records the run times
    * - R8
      - The untrimmed source/sink gain crossed an uncascoded NMOS-to-PMOS mirror worth 2 to 3 %.
@@ -101,9 +98,10 @@ controller's Icarus bench (``make test``). Where the covering run does not exist
      - A drawn quantizer judged only in the models configuration needs neither DRC nor LVS, and its
        threshold rows could pass on the schematic.
      - blocks the layout step
-     - Not built yet. The quantizer's layout gets a configuration of kind analog of its own, with the
-       threshold rows judged on its extracted netlist.
-     - pending until the layout is drawn
+     - signoff/quantizer.toml (kind analog) holds the drawn quantizer: DRC, LVS and extraction pass, and
+       a planted layout fault (two ladder taps exchanged) is caught by LVS. Its threshold row is not yet
+       measured by signoff, because the bench's strobe shifter has no layout (pending).
+     - ``signoff run signoff/quantizer.toml``
 
 Review of the first cut
 -----------------------
@@ -135,9 +133,10 @@ its netlists, benches, controller and logs and by short runs. Findings C1 to C14
        accepted points, 153,594 Newton iterations), and CI took 57.5 minutes on 8 cores.
      - blocks CI on a smaller machine
      - A sine clock squared by the kit buffer, ngspice's default truncation tolerance restored
-       (``xtrtol=7``), abstol 100 pA, the comparator of C1 and a detective loop that steps half a burst
-       between the windows (review D) took the tt run to about 10 minutes of one core. The 3-minute target
-       and CI's 150 CPU minutes are not met; see signoff/pending and doc/design-notes.md.
+       (``xtrtol=7``), the comparator of C1 and a detective loop that steps half a burst between the
+       windows (review D) took the tt run to about 10 minutes of one core. The 3-minute target and CI's
+       150 CPU minutes are not met, and the truncation tolerance moves the tt residual by 0.23 mV against
+       a reference at reltol 1e-4, more than the 0.05 mV allowed; see signoff/pending.
      - ``scripts/channel_profile.py``; README run-time table; CI prints its wall and CPU time
    * - C3
      - ms_ls drew about 5 uA from VDDH whenever its input was high, from an always-on pull-down.
@@ -182,6 +181,13 @@ its netlists, benches, controller and logs and by short runs. Findings C1 to C14
        clocks at a balancing current 10 % low, and the limit holds down to about 11 uA.
      - controller case ``ctrl_recovery_weak_balance`` (14.4 uA, cathodic gain 1.05, recovered without
        FAULT); ``ctrl_reset_mid_pulse`` checks that FAULT rises at exactly 24,576 clocks
+   * - C9
+     - The quantizer bench stopped at a 0.25 mV bracket, so every figure was 0.125 + k x 0.25 mV.
+     - minor
+     - The bench bisects each trip point below 0.03 mV and prints ``threshold_error_mv`` once for each
+       comparator as well.
+     - quantizer bench; tests/test_quantizer_search.py runs the bench's search on an ideal comparator with
+       known trip points
    * - C10
      - The INL was built from nine simulated codes and the tests passed when the script evaluated only
        those. Code 128 alone was never simulated.
@@ -190,6 +196,13 @@ its netlists, benches, controller and logs and by short runs. Findings C1 to C14
        128 from that current, and the script prints ``superposition_lsb``, codes 127 and 128 less code 255.
      - idac bench (at tt, schematic: superposition -0.43 and -0.37 LSB, sink and source); tests
        ``test_worst_code_between_simulated_codes`` (worst at code 85) and ``test_msb_alone_enters_the_inl``
+   * - C11
+     - ls_powerup was run with a 10 us VDDH ramp only, and a 10 ns or 100 ns ramp lifted the output to
+       0.28 to 0.59 V against the 0.3 V row.
+     - risks a safety row
+     - The ls bench ramps VDDH over 10 ns, 100 ns, 1 us and 10 us with the strobe shifter's 140 fF and
+       with 10 fF, and prints the worst peak.
+     - project row ls_powerup (worst 74 mV over the three corners)
    * - C12
      - The d_cosim map test checked a retyped copy of the bit order, so a reordered node list in
        ms_channel.spice showed only in a 20-minute channel run.
@@ -267,3 +280,10 @@ TRIM is unchanged.
        ms_ctrl, so the controller can't force the defaults. Calibration is specified at the default
        thresholds, where the worst case leaves 0.16 LSB.
      - none; the datasheet will state the condition
+   * - C14
+     - No schematic held a wire, so a reviewer checked the netlists instead.
+     - minor for rows, blocks review
+     - ms_comp, ms_ladder (with ms_mux4), ms_quantizer, ms_ls and ms_baldac are drawn by topology with
+       wires. ms_idac and ms_bias are still grids of labelled devices.
+     - the quantizer's LVS holds the drawn cells against these schematics; the redrawn ladder and
+       quantizer were compared with the previous netlists by netgen

@@ -71,6 +71,20 @@ shifter's input inverter. The deck also sets `.options trtol=1` against the deci
 **ngspice control syntax.** `>` and `<` in a control line are redirections and wrote files. The deck uses
 `gt` and `lt`, and it gives up when a transient stops short of its stop time instead of resuming forever.
 
+**Slow regeneration in the whole channel.** The StrongARM with a limited tail regenerated over 19 to
+32 ns, its SR latch sat in its high-gain region meanwhile, and a decision cost about 350 time points in
+the channel deck, where some runs stopped with a time step too small. ms_comp is now a double-tail
+comparator: the preamplifier and a second diode-loaded PMOS stage (20u/2.5u on 1u/50u diodes) drive an
+integrating stage whose tail is limited, which keeps the offset budget, and a cross-coupled latch with its
+own clocked PMOS tail regenerates to the rails in a few ns. In the tt channel run a decision's clock fell
+from 288 to about 100 accepted points with the step control of the channel deck.
+
+**Open: quantizer runs at ss_cold stop at node vmid.** With the double-tail comparator, 5 of the 20
+ss_cold mismatch samples of the quantizer bench stopped with a time step too small at node vmid (for
+example 17.58 us into sample 11), so those samples print no threshold figure. A 1 TOhm node shunt, which
+cured the channel deck's operating point at ss_cold, was being tried on sample 11 when this state was
+committed.
+
 ## Level shifter
 
 **Static current of the power-up pull-down.** The first shifter held its output low without VDDL through
@@ -215,6 +229,14 @@ clock's Newton iterations from 111 to 88, and the decks keep it. What remains is
 iteration, about 12 ms for 942 devices and 5618 equations with the machine shared, at about 9 Newton
 iterations a time point, so an idle clock still costs about 1 s. The 3-minute target is not met, and the
 CI figures stand in the README.
+
+**Open: the tolerances move the residual.** On the same circuit at tt, a reference run at the
+configuration's reltol 1e-4 with ngspice's own step control (trtol 1 with XSPICE devices) took 44.6
+minutes of CPU and gave a start of 10.366 mV, 48 pull clocks and a residual of 2.717 mV. The decks'
+reltol 1e-3 with `xtrtol=7` gave 10.751 mV, 52 pull clocks and 2.483 mV. The residual moves by 0.23 mV and
+the start by 0.39 mV, against the 0.05 mV allowed for a tolerance, so the choice is not cleared and stands
+in signoff/pending. The earlier move of 0.02 mV from reltol alone points at the truncation tolerance
+around the IDAC's edges.
 
 **Double clocking through the input bridge.** The channel's adc_bridge first had separate low and high
 thresholds (0.45 and 0.63 V). An input between them reads as unknown, and Icarus takes both 0 to X and
