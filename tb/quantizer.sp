@@ -12,13 +12,14 @@ iref vddh nref 2u
 xnref nref nref 0 0 sg13_hv_nmos w=4u l=8u
 xnbias ipq nref 0 0 sg13_hv_nmos w=4u l=8u
 
-* strobe during the clock's low phase through a level shifter
+* strobe during the clock's low phase through a kit buffer and a level shifter
 * A sine source has no breakpoints. With a pulse source, a search step resumed after `stop` could land
 * a rounding error short of the pulse's breakpoint, and ngspice then stopped with a time step too small.
-* The level shifter's input inverter squares the sine, so the comparators still see a real strobe edge.
+* The kit buffer squares the sine, as the controller's output cell does in the channel.
 vstrobe strobe_src 0 sin({vddl/2} {vddl/2} 1meg 0 0 -180)
 rstrobe strobe_src strobe_in 1k
-xls strobe_in strobe strobeb vddh vddl 0 ms_ls
+xstrobe strobe_l strobe_in vddl 0 sg13g2_buf_1
+xls strobe_l strobe strobeb vddh vddl 0 ms_ls
 
 * select the default thresholds, safe 00 and unsafe 01
 rss0 0 ss0 10k

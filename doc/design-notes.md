@@ -82,8 +82,10 @@ from 288 to about 100 accepted points with the step control of the channel deck.
 **Open: quantizer runs at ss_cold stop at node vmid.** With the double-tail comparator, 5 of the 20
 ss_cold mismatch samples of the quantizer bench stopped with a time step too small at node vmid (for
 example 17.58 us into sample 11), so those samples print no threshold figure. A 1 TOhm node shunt, which
-cured the channel deck's operating point at ss_cold, was being tried on sample 11 when this state was
-committed.
+cured the channel deck's operating point at ss_cold, made sample 11 stop earlier (10.5 us, node us0b).
+A kit buffer ahead of the bench's strobe shifter, as the controller's output cell drives it in the
+channel, let samples 14 and 16 finish, but sample 11 still stops at 26.5 us (node ipq) after three of its
+four trip points. The four threshold rows stand in signoff/pending with this reason.
 
 ## Level shifter
 
