@@ -37,7 +37,7 @@ reason.
 | residual_corners | at most 5 mV, every corner, 5 samples | tt 1.40 to 3.12 mV and ff_hot 1.79 to 3.16 mV (CI rehearsal before the node shunt); ss_cold samples 1 to 3 1.46 to 2.81 mV with the node shunt, samples 4 and 5 not run to their end with it | schematic, the stopped CI rehearsal and `signoff sim signoff/maystim.toml channel --corner ss_cold --samples 3` |
 | residual_swap (project row) | at most 5 mV, every corner | 1.95 mV at tt (start -9.55 mV, 48 push clocks), 1.94 mV at ss_cold, 1.67 mV at ff_hot | schematic, `signoff sim signoff/maystim.toml channel_swap --corner C --samples 0` |
 | start_proof, start_swap, pull_clocks_proof, push_clocks_swap (project rows) | 5 to 15 mV, -15 to -5 mV, at least 10 clocks | tt samples 9.65 to 12.07 mV and 44 to 64 pull clocks; ff_hot samples 8.66 to 11.43 mV and 36 to 60 pull clocks | schematic, CI rehearsal of this state |
-| threshold_error_up, sp, sn, un | within +-2 mV, mean +- 3 sigma of 20 samples | tt -1.72 to +1.60 mV, ff_hot -1.87 to +1.83 mV; at ss_cold 5 of 20 samples stopped with a time step too small at node vmid (see the design notes) | schematic, `signoff sim signoff/maystim.toml quantizer --corner C` |
+| threshold_error_up, sp, sn, un | within +-2 mV, mean +- 3 sigma of 20 samples | tt -1.72 to +1.60 mV, ff_hot -1.87 to +1.83 mV; at ss_cold some samples stop with a time step too small during the search (sample 11 with the buffered strobe), so the four rows stand in signoff/pending | schematic, `signoff sim signoff/maystim.toml quantizer --corner C` |
 | threshold stretch rows | within +-1.2 mV | missed at tt and ff_hot (worst -1.87 mV); stretch rows gate nothing | same runs |
 | threshold_error_drawn (quantizer configuration) | within +-2 mV, each comparator | -0.118 to +0.033 mV at tt, ss_cold and ff_hot; signoff does not yet measure the row, because the bench strobes through ms_ls, which has no layout (pending) | extracted, `signoff sim signoff/quantizer.toml quantizer --corner C` |
 | quantizer DRC and LVS | zero errors, match | 0 errors; 260 devices and 139 nets match | extracted layout, `signoff run signoff/quantizer.toml` |
