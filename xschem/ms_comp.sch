@@ -471,12 +471,6 @@ N 420 -190 420 340 {}
 N 420 340 420 370 {}
 N 460 400 460 340 {}
 N 460 340 420 340 {}
-N 100 200 100 180 {}
-N 100 180 200 180 {}
-N 100 260 100 540 {}
-N 520 200 520 180 {}
-N 520 180 420 180 {}
-N 520 260 520 540 {}
 N 900 -490 900 -540 {}
 N 900 -460 920 -460 {}
 N 920 -460 920 -490 {}
