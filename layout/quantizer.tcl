@@ -423,14 +423,14 @@ proc ladder {} {
     via 3 -2.0 $tap(VMID)
     path metal4 0.3 [list -2.0 $tap(VMID) -2.0 $vmid]
     set muxes {
-        tup 150 {U12 U16 U20 U24} {US0 US0B US1 US1B}
-        tsp 122 {U5 U6 U8 U10} {SS0 SS0B SS1 SS1B}
-        tsn 80 {L5 L6 L8 L10} {SS0 SS0B SS1 SS1B}
-        tun 45 {L12 L16 L20 L24} {US0 US0B US1 US1B}
+        tup 150 {U12 U16 U20 U24} {UNSAFE_SEL_0_H UNSAFE_SEL_0_HB UNSAFE_SEL_1_H UNSAFE_SEL_1_HB}
+        tsp 122 {U5 U6 U8 U10} {SAFE_SEL_0_H SAFE_SEL_0_HB SAFE_SEL_1_H SAFE_SEL_1_HB}
+        tsn 80 {L5 L6 L8 L10} {SAFE_SEL_0_H SAFE_SEL_0_HB SAFE_SEL_1_H SAFE_SEL_1_HB}
+        tun 45 {L12 L16 L20 L24} {UNSAFE_SEL_0_H UNSAFE_SEL_0_HB UNSAFE_SEL_1_H UNSAFE_SEL_1_HB}
     }
     set jogs [list [expr {$xm - 5.0}] [expr {$xm - 5.8}] [expr {$xm - 4.2}] [expr {$xm - 3.4}]]
     set trunk {}
-    foreach select {SS0 SS0B SS1 SS1B US0 US0B US1 US1B} k {0 1 2 3 4 5 6 7} {
+    foreach select {SAFE_SEL_0_H SAFE_SEL_0_HB SAFE_SEL_1_H SAFE_SEL_1_HB UNSAFE_SEL_0_H UNSAFE_SEL_0_HB UNSAFE_SEL_1_H UNSAFE_SEL_1_HB} k {0 1 2 3 4 5 6 7} {
         lappend trunk $select [expr {$xm + 12.6 + 0.6 * $k}]
     }
     foreach {name y0 taps selects} $muxes {
@@ -714,7 +714,7 @@ proc comparator {} {
     drop [left m17] [middle m17] $la2
     drop [right m18] [middle m18] $lb2
 
-    # wire the clock inverter and the latch tail: STROBEB under the loads and up the gap at x 77.6, clear of
+    # wire the clock inverter and the latch tail: STROBE_HB under the loads and up the gap at x 77.6, clear of
     # PA and PB, and CLK up its own column
     set clk 6.2
     bridge ms2 right
@@ -822,8 +822,8 @@ proc comparator {} {
     path metal4 0.3 [list $x [middle m32] 120.0 [middle m32]]
 
     # label the ports for the cell's own extraction
-    foreach {net layer x y} [list INP metal4 0.1 48.0 INM metal4 0.1 44.0 PBIAS metal4 0.1 36.0 STROBE metal4 0.1 28.0 \
-        STROBEB metal4 0.1 24.0 OUT metal4 119.9 30.0 VDDL metal4 119.9 [middle m32] VDDH metal5 0.2 33.0 VSS metal5 119.8 0.4] {
+    foreach {net layer x y} [list INP metal4 0.1 48.0 INM metal4 0.1 44.0 PBIAS metal4 0.1 36.0 STROBE_H metal4 0.1 28.0 \
+        STROBE_HB metal4 0.1 24.0 OUT metal4 119.9 30.0 VDDL metal4 119.9 [middle m32] VDDH metal5 0.2 33.0 VSS metal5 119.8 0.4] {
         pin $net $layer $x $y
     }
 }
@@ -833,7 +833,7 @@ proc comparator {} {
 # Each slot is 120 um by 60 um with its lower left corner at (130, y) and holds one ms_comp. Its nets reach
 # the slot's left edge at the heights in entry, and OUT leaves the right edge 30 um up.
 set slots {xup 189 UP TUP xsp 126 SP TSP xsn 63 SN TSN xun 0 UN TUN}
-set entry {INP 48 INM 44 PBIAS 36 STROBE 28 STROBEB 24}
+set entry {INP 48 INM 44 PBIAS 36 STROBE_H 28 STROBE_HB 24}
 
 proc quantizer {} {
     global slots entry build
@@ -848,8 +848,8 @@ proc quantizer {} {
     path metal5 0.6 {2.1 229.08 2.1 209.0 3.39 209.0}
 
     # run the shared nets down the channel between the ladder and the slots, with IP_Q between ELEC and the
-    # strobes: ELEC beside STROBE took about 19 fF of strobe edge straight into the comparators' inputs
-    set trunk {ELEC 125.2 IP_Q 126.0 STROBE 126.8 STROBEB 127.6}
+    # strobes: ELEC beside STROBE_H took about 19 fF of strobe edge straight into the comparators' inputs
+    set trunk {ELEC 125.2 IP_Q 126.0 STROBE_H 126.8 STROBE_HB 127.6}
     path metal3 0.3 [list 119.4 246.85 124.6 246.85]
     via 3 124.6 246.85
     path metal4 0.3 [list 124.6 246.85 126.0 246.85]
@@ -866,7 +866,7 @@ proc quantizer {} {
         getcell ms_comp child 0 0
         identify $name
         set pins [expr {$out in {UP SP} ? "INP ELEC INM $tap" : "INP $tap INM ELEC"}]
-        foreach {pin net} [concat $pins {PBIAS IP_Q STROBE STROBE STROBEB STROBEB}] {
+        foreach {pin net} [concat $pins {PBIAS IP_Q STROBE_H STROBE_H STROBE_HB STROBE_HB}] {
             set y [expr {$y0 + [dict get $entry $pin]}]
             if {$net eq $tap} {
                 set x [dict get $jogs $tap]
@@ -902,7 +902,7 @@ proc quantizer {} {
     }
     pad metal3 -1.9 103.34 0.3
     pin VMID metal3 -1.9 103.34
-    foreach net {SS0 SS0B SS1 SS1B US0 US0B US1 US1B} k {0 1 2 3 4 5 6 7} {
+    foreach net {SAFE_SEL_0_H SAFE_SEL_0_HB SAFE_SEL_1_H SAFE_SEL_1_HB UNSAFE_SEL_0_H UNSAFE_SEL_0_HB UNSAFE_SEL_1_H UNSAFE_SEL_1_HB} k {0 1 2 3 4 5 6 7} {
         set x [expr {110.6 + 0.6 * $k}]
         pad metal3 $x 40.2 0.3
         pin $net metal3 $x 40.2

@@ -54,8 +54,8 @@ abridge_st [ q_trim_8 q_trim_7 q_trim_6 q_trim_5 q_trim_4 q_trim_3 q_trim_2 q_tr
 
 * front end
 xfe VDDH VDDL VSS IBIAS VMID ELEC
-+ d_0_l d_1_l d_2_l d_3_l d_4_l d_5_l d_6_l d_7_l en_c_l en_a_l b_0_l b_1_l b_2_l b_3_l push_l pull_l strobe_l
-+ SAFE_SEL_0 SAFE_SEL_1 UNSAFE_SEL_0 UNSAFE_SEL_1 up sp sn un ms_frontend
++ d_7_l d_6_l d_5_l d_4_l d_3_l d_2_l d_1_l d_0_l en_c_l en_a_l b_3_l b_2_l b_1_l b_0_l push_l pull_l strobe_l
++ SAFE_SEL_1 SAFE_SEL_0 UNSAFE_SEL_1 UNSAFE_SEL_0 up sp sn un ms_frontend
 
 * bridge and co-simulation models
 * The bridges sit at the edge of the digital model only; the kit buffers above carry the real edges.

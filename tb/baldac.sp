@@ -26,21 +26,21 @@ vpull_src pull_src 0 pwl(0 0 4u 0 4.002u {vddl} 5u {vddl} 5.002u 0
 + 17u 0 17.002u {vddl} 18u {vddl} 18.002u 0)
 
 * through their source impedance into the level shifters, as in the front end
-rb0 b_src b0 1k
-rb1 b_src b1 1k
-rb2 b_src b2 1k
-rb3 b_src b3 1k
+rb_0 b_src b_0 1k
+rb_1 b_src b_1 1k
+rb_2 b_src b_2 1k
+rb_3 b_src b_3 1k
 rpush push_src push 1k
 rpull pull_src pull 1k
-xls_b0 b0 b0_h b0_hb vddh vddl 0 ms_ls
-xls_b1 b1 b1_h b1_hb vddh vddl 0 ms_ls
-xls_b2 b2 b2_h b2_hb vddh vddl 0 ms_ls
-xls_b3 b3 b3_h b3_hb vddh vddl 0 ms_ls
+xls_b_0 b_0 b_0_h b_0_hb vddh vddl 0 ms_ls
+xls_b_1 b_1 b_1_h b_1_hb vddh vddl 0 ms_ls
+xls_b_2 b_2 b_2_h b_2_hb vddh vddl 0 ms_ls
+xls_b_3 b_3 b_3_h b_3_hb vddh vddl 0 ms_ls
 xls_push push push_h push_hb vddh vddl 0 ms_ls
 xls_pull pull pull_h pull_hb vddh vddl 0 ms_ls
 
 * the DAC under test
-xdut elec in_bal ip_bal b0_h b1_h b2_h b3_h b0_hb b1_hb b2_hb b3_hb push_h push_hb pull_h pull_hb
+xdut elec in_bal ip_bal b_3_h b_2_h b_1_h b_0_h b_3_hb b_2_hb b_1_hb b_0_hb push_h push_hb pull_h pull_hb
 + vddh_dac 0 ms_baldac
 
 * electrode held at 1.65 V through its 1 kOhm, with the electrode bus

@@ -1,38 +1,38 @@
 * channel configuration pins, each a source behind 10 kOhm
 
-vcath_7 cath_7_src 0 {vddl*bit(cath, 7)}
-rcath_7 cath_7_src cath_7 10k
-vcath_6 cath_6_src 0 {vddl*bit(cath, 6)}
-rcath_6 cath_6_src cath_6 10k
-vcath_5 cath_5_src 0 {vddl*bit(cath, 5)}
-rcath_5 cath_5_src cath_5 10k
-vcath_4 cath_4_src 0 {vddl*bit(cath, 4)}
-rcath_4 cath_4_src cath_4 10k
-vcath_3 cath_3_src 0 {vddl*bit(cath, 3)}
-rcath_3 cath_3_src cath_3 10k
-vcath_2 cath_2_src 0 {vddl*bit(cath, 2)}
-rcath_2 cath_2_src cath_2 10k
-vcath_1 cath_1_src 0 {vddl*bit(cath, 1)}
-rcath_1 cath_1_src cath_1 10k
-vcath_0 cath_0_src 0 {vddl*bit(cath, 0)}
-rcath_0 cath_0_src cath_0 10k
+vcath_code_7 cath_code_7_src 0 {vddl*bit(cath, 7)}
+rcath_code_7 cath_code_7_src cath_code_7 10k
+vcath_code_6 cath_code_6_src 0 {vddl*bit(cath, 6)}
+rcath_code_6 cath_code_6_src cath_code_6 10k
+vcath_code_5 cath_code_5_src 0 {vddl*bit(cath, 5)}
+rcath_code_5 cath_code_5_src cath_code_5 10k
+vcath_code_4 cath_code_4_src 0 {vddl*bit(cath, 4)}
+rcath_code_4 cath_code_4_src cath_code_4 10k
+vcath_code_3 cath_code_3_src 0 {vddl*bit(cath, 3)}
+rcath_code_3 cath_code_3_src cath_code_3 10k
+vcath_code_2 cath_code_2_src 0 {vddl*bit(cath, 2)}
+rcath_code_2 cath_code_2_src cath_code_2 10k
+vcath_code_1 cath_code_1_src 0 {vddl*bit(cath, 1)}
+rcath_code_1 cath_code_1_src cath_code_1 10k
+vcath_code_0 cath_code_0_src 0 {vddl*bit(cath, 0)}
+rcath_code_0 cath_code_0_src cath_code_0 10k
 
-vanod_7 anod_7_src 0 {vddl*bit(anod, 7)}
-ranod_7 anod_7_src anod_7 10k
-vanod_6 anod_6_src 0 {vddl*bit(anod, 6)}
-ranod_6 anod_6_src anod_6 10k
-vanod_5 anod_5_src 0 {vddl*bit(anod, 5)}
-ranod_5 anod_5_src anod_5 10k
-vanod_4 anod_4_src 0 {vddl*bit(anod, 4)}
-ranod_4 anod_4_src anod_4 10k
-vanod_3 anod_3_src 0 {vddl*bit(anod, 3)}
-ranod_3 anod_3_src anod_3 10k
-vanod_2 anod_2_src 0 {vddl*bit(anod, 2)}
-ranod_2 anod_2_src anod_2 10k
-vanod_1 anod_1_src 0 {vddl*bit(anod, 1)}
-ranod_1 anod_1_src anod_1 10k
-vanod_0 anod_0_src 0 {vddl*bit(anod, 0)}
-ranod_0 anod_0_src anod_0 10k
+vanod_code_7 anod_code_7_src 0 {vddl*bit(anod, 7)}
+ranod_code_7 anod_code_7_src anod_code_7 10k
+vanod_code_6 anod_code_6_src 0 {vddl*bit(anod, 6)}
+ranod_code_6 anod_code_6_src anod_code_6 10k
+vanod_code_5 anod_code_5_src 0 {vddl*bit(anod, 5)}
+ranod_code_5 anod_code_5_src anod_code_5 10k
+vanod_code_4 anod_code_4_src 0 {vddl*bit(anod, 4)}
+ranod_code_4 anod_code_4_src anod_code_4 10k
+vanod_code_3 anod_code_3_src 0 {vddl*bit(anod, 3)}
+ranod_code_3 anod_code_3_src anod_code_3 10k
+vanod_code_2 anod_code_2_src 0 {vddl*bit(anod, 2)}
+ranod_code_2 anod_code_2_src anod_code_2 10k
+vanod_code_1 anod_code_1_src 0 {vddl*bit(anod, 1)}
+ranod_code_1 anod_code_1_src anod_code_1 10k
+vanod_code_0 anod_code_0_src 0 {vddl*bit(anod, 0)}
+ranod_code_0 anod_code_0_src anod_code_0 10k
 
 vpw_7 pw_7_src 0 {vddl*bit(pw, 7)}
 rpw_7 pw_7_src pw_7 10k
@@ -68,14 +68,14 @@ ripg_1 ipg_1_src ipg_1 10k
 vipg_0 ipg_0_src 0 {vddl*bit(ipg, 0)}
 ripg_0 ipg_0_src ipg_0 10k
 
-vbal_3 bal_3_src 0 {vddl*bit(bal, 3)}
-rbal_3 bal_3_src bal_3 10k
-vbal_2 bal_2_src 0 {vddl*bit(bal, 2)}
-rbal_2 bal_2_src bal_2 10k
-vbal_1 bal_1_src 0 {vddl*bit(bal, 1)}
-rbal_1 bal_1_src bal_1 10k
-vbal_0 bal_0_src 0 {vddl*bit(bal, 0)}
-rbal_0 bal_0_src bal_0 10k
+vbal_code_3 bal_code_3_src 0 {vddl*bit(bal, 3)}
+rbal_code_3 bal_code_3_src bal_code_3 10k
+vbal_code_2 bal_code_2_src 0 {vddl*bit(bal, 2)}
+rbal_code_2 bal_code_2_src bal_code_2 10k
+vbal_code_1 bal_code_1_src 0 {vddl*bit(bal, 1)}
+rbal_code_1 bal_code_1_src bal_code_1 10k
+vbal_code_0 bal_code_0_src 0 {vddl*bit(bal, 0)}
+rbal_code_0 bal_code_0_src bal_code_0 10k
 
 vburst_3 burst_3_src 0 {vddl*bit(burst, 3)}
 rburst_3 burst_3_src burst_3 10k
@@ -86,12 +86,12 @@ rburst_1 burst_1_src burst_1 10k
 vburst_0 burst_0_src 0 {vddl*bit(burst, 0)}
 rburst_0 burst_0_src burst_0 10k
 
-vssel_1 ssel_1_src 0 {vddl*bit(ssel, 1)}
-rssel_1 ssel_1_src ssel_1 10k
-vssel_0 ssel_0_src 0 {vddl*bit(ssel, 0)}
-rssel_0 ssel_0_src ssel_0 10k
+vsafe_sel_1 safe_sel_1_src 0 {vddl*bit(ssel, 1)}
+rsafe_sel_1 safe_sel_1_src safe_sel_1 10k
+vsafe_sel_0 safe_sel_0_src 0 {vddl*bit(ssel, 0)}
+rsafe_sel_0 safe_sel_0_src safe_sel_0 10k
 
-vusel_1 usel_1_src 0 {vddl*bit(usel, 1)}
-rusel_1 usel_1_src usel_1 10k
-vusel_0 usel_0_src 0 {vddl*bit(usel, 0)}
-rusel_0 usel_0_src usel_0 10k
+vunsafe_sel_1 unsafe_sel_1_src 0 {vddl*bit(usel, 1)}
+runsafe_sel_1 unsafe_sel_1_src unsafe_sel_1 10k
+vunsafe_sel_0 unsafe_sel_0_src 0 {vddl*bit(usel, 0)}
+runsafe_sel_0 unsafe_sel_0_src unsafe_sel_0 10k

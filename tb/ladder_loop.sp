@@ -14,18 +14,18 @@ xnref nref nref 0 0 sg13_hv_nmos w=4u l=8u
 xnbias ipq nref 0 0 sg13_hv_nmos w=4u l=8u
 
 * select the default thresholds, safe 00 and unsafe 01
-rss0 0 ss0 10k
-rss0b vddh ss0b 10k
-rss1 0 ss1 10k
-rss1b vddh ss1b 10k
-rus0 vddh us0 10k
-rus0b 0 us0b 10k
-rus1 0 us1 10k
-rus1b vddh us1b 10k
+rsafe_sel_0 0 safe_sel_0_h 10k
+rsafe_sel_0b vddh safe_sel_0_hb 10k
+rsafe_sel_1 0 safe_sel_1_h 10k
+rsafe_sel_1b vddh safe_sel_1_hb 10k
+runsafe_sel_0 vddh unsafe_sel_0_h 10k
+runsafe_sel_0b 0 unsafe_sel_0_hb 10k
+runsafe_sel_1 0 unsafe_sel_1_h 10k
+runsafe_sel_1b vddh unsafe_sel_1_hb 10k
 
 * open the loop where ms_quantizer joins the follower source to the amplifier input
 vinject fb rtop dc 0 ac 1
-xladder ipq vmid rtop fb ss0 ss1 us0 us1 ss0b ss1b us0b us1b tup tsp tsn tun vddh 0 ms_ladder
+xladder ipq vmid rtop fb safe_sel_1_h safe_sel_0_h unsafe_sel_1_h unsafe_sel_0_h safe_sel_1_hb safe_sel_0_hb unsafe_sel_1_hb unsafe_sel_0_hb tup tsp tsn tun vddh 0 ms_ladder
 
 * load the taps like the comparator inputs and wires
 xcload_up tup 0 cparasitic C=1.6p

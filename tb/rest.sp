@@ -20,26 +20,26 @@ xstrobe strobe strobe_in vddl 0 sg13g2_buf_1
 * idle controls held low, the widest selects and the largest balancing code
 vlow low_src 0 0
 vhigh high_src 0 {vddl}
-rd0 low_src d0 10k
-rd1 low_src d1 10k
-rd2 low_src d2 10k
-rd3 low_src d3 10k
-rd4 low_src d4 10k
-rd5 low_src d5 10k
-rd6 low_src d6 10k
-rd7 low_src d7 10k
+rd_0 low_src d_0 10k
+rd_1 low_src d_1 10k
+rd_2 low_src d_2 10k
+rd_3 low_src d_3 10k
+rd_4 low_src d_4 10k
+rd_5 low_src d_5 10k
+rd_6 low_src d_6 10k
+rd_7 low_src d_7 10k
 ren_c low_src en_c 10k
 ren_a low_src en_a 10k
-rb0 high_src b0 10k
-rb1 high_src b1 10k
-rb2 high_src b2 10k
-rb3 high_src b3 10k
+rb_0 high_src b_0 10k
+rb_1 high_src b_1 10k
+rb_2 high_src b_2 10k
+rb_3 high_src b_3 10k
 rpush low_src push 10k
 rpull low_src pull 10k
-rss0 high_src ss0 10k
-rss1 high_src ss1 10k
-rus0 high_src us0 10k
-rus1 high_src us1 10k
+rsafe_sel_0 high_src safe_sel_0 10k
+rsafe_sel_1 high_src safe_sel_1 10k
+runsafe_sel_0 high_src unsafe_sel_0 10k
+runsafe_sel_1 high_src unsafe_sel_1 10k
 
 * comparator outputs load the controller's input buffers
 xin_up up_l up vddl 0 sg13g2_buf_1
@@ -52,8 +52,8 @@ rel elec ecap 1k
 cel ecap vmid 100n
 .ic v(ecap)=1.65 v(vmid)=1.65
 
-xfe vddh vddl 0 ibias vmid elec d0 d1 d2 d3 d4 d5 d6 d7 en_c en_a b0 b1 b2 b3 push pull strobe
-+ ss0 ss1 us0 us1 up sp sn un ms_frontend
+xfe vddh vddl 0 ibias vmid elec d_7 d_6 d_5 d_4 d_3 d_2 d_1 d_0 en_c en_a b_3 b_2 b_1 b_0 push pull strobe
++ safe_sel_1 safe_sel_0 unsafe_sel_1 unsafe_sel_0 up sp sn un ms_frontend
 
 .save i(vddh) i(vddl) v(strobe) v(elec)
 .tran 200n 30u

@@ -7,6 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CHANNEL = ROOT / "netlist" / "ms_channel.spice"
+FRONTEND = ROOT / "netlist" / "ms_frontend.spice"
 WRAPPER = ROOT / "rtl" / "ms_ctrl_cosim.sv"
 
 
@@ -95,6 +96,55 @@ def test_pins_keep_their_names_across_the_bridges():
         assert analog == "a_" + digital.split("_", 1)[1], f"abridge_fe: {digital} drives {analog}"
 
 
+def subckt_ports(path, name):
+    """Return the port list of subcircuit name."""
+    for line in joined_lines(path):
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            return words[2:]
+    raise ValueError(f"{path.name}: no subcircuit {name}")
+
+
+def instance_nodes(path, name):
+    """Return the nodes of instance name, without its subcircuit."""
+    for line in joined_lines(path):
+        words = line.split()
+        if words[:1] == [name]:
+            return words[1:-1]
+    raise ValueError(f"{path.name}: no instance {name}")
+
+
+def descending_bits(names):
+    """Return the first bus whose bits do not run from the most significant down, or None."""
+    last = {}
+    for name in names:
+        match = re.fullmatch(r"(.*?)_(\d+)(_[a-z]+)?", name.lower())
+        if not match:
+            continue
+        bus, bit = match.group(1) + (match.group(3) or ""), int(match.group(2))
+        if bus in last and bit != last[bus] - 1:
+            return bus
+        last[bus] = bit
+    return None
+
+
+def test_front_end_pins_keep_their_names():
+    print(f"reading {FRONTEND.name} and the xfe instance of {CHANNEL.name}")
+    ports = subckt_ports(FRONTEND, "ms_frontend")
+    nodes = instance_nodes(CHANNEL, "xfe")
+    assert len(ports) == len(nodes)
+    for port, node in zip(ports, nodes):
+        assert node.lower() in (port.lower(), port.lower() + "_l"), f"xfe: {node} on port {port}"
+
+
+def test_bits_run_from_the_most_significant_down():
+    lists = [subckt_ports(FRONTEND, "ms_frontend"), subckt_ports(CHANNEL, "ms_channel"),
+             instance_nodes(CHANNEL, "xfe")]
+    lists += device_lists(CHANNEL, "actrl")
+    for names in lists:
+        assert descending_bits(names) is None, f"{descending_bits(names)} runs upward in {' '.join(names[:6])} ..."
+
+
 # the checks themselves
 
 def test_a_reordered_list_is_found(tmp_path):
@@ -124,3 +174,25 @@ def test_a_missing_device_fails(tmp_path):
     netlist.write_text(CHANNEL.read_text().replace("actrl [", "xctrl [", 1))
     with pytest.raises(ValueError, match="no device actrl"):
         device_lists(netlist, "actrl")
+
+
+def test_a_renamed_front_end_node_is_found(tmp_path):
+    netlist = tmp_path / "ms_channel.spice"
+    netlist.write_text(CHANNEL.read_text().replace("+ SAFE_SEL_1 SAFE_SEL_0", "+ SS1 SS0", 1))
+    ports = subckt_ports(FRONTEND, "ms_frontend")
+    nodes = instance_nodes(netlist, "xfe")
+    assert any(node.lower() not in (port.lower(), port.lower() + "_l") for port, node in zip(ports, nodes))
+
+
+def test_an_upward_bus_is_found():
+    assert descending_bits(["VDDH", "D_0", "D_1", "D_2", "EN_C"]) == "d"
+    assert descending_bits(["B_3_H", "B_2_H", "B_0_H", "B_1_H"]) == "b_h"
+    assert descending_bits(["d_7_l", "d_6_l", "d_5_l"]) is None
+    assert descending_bits(["SAFE_SEL_1_H", "SAFE_SEL_0_H", "SAFE_SEL_1_HB", "SAFE_SEL_0_HB"]) is None
+
+
+def test_a_missing_subcircuit_fails(tmp_path):
+    netlist = tmp_path / "ms_frontend.spice"
+    netlist.write_text(FRONTEND.read_text().replace(".subckt ms_frontend", ".subckt ms_front", 1))
+    with pytest.raises(ValueError, match="no subcircuit ms_frontend"):
+        subckt_ports(netlist, "ms_frontend")

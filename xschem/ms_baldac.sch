@@ -5,42 +5,42 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 -80 0 0 {name=p1 lab=B0}
+C {ipin.sym} -400 -80 0 0 {name=p7 lab=B_3_H}
 N -400 -80 -340 -80 {}
-C {lab_pin.sym} -340 -80 0 1 {name=l2 sig_type=std_logic lab=B0}
-C {ipin.sym} -400 -60 0 0 {name=p3 lab=B1}
+C {lab_pin.sym} -340 -80 0 1 {name=l2 sig_type=std_logic lab=B_3_H}
+C {ipin.sym} -400 -60 0 0 {name=p5 lab=B_2_H}
 N -400 -60 -340 -60 {}
-C {lab_pin.sym} -340 -60 0 1 {name=l4 sig_type=std_logic lab=B1}
-C {ipin.sym} -400 -40 0 0 {name=p5 lab=B2}
+C {lab_pin.sym} -340 -60 0 1 {name=l4 sig_type=std_logic lab=B_2_H}
+C {ipin.sym} -400 -40 0 0 {name=p3 lab=B_1_H}
 N -400 -40 -340 -40 {}
-C {lab_pin.sym} -340 -40 0 1 {name=l6 sig_type=std_logic lab=B2}
-C {ipin.sym} -400 -20 0 0 {name=p7 lab=B3}
+C {lab_pin.sym} -340 -40 0 1 {name=l6 sig_type=std_logic lab=B_1_H}
+C {ipin.sym} -400 -20 0 0 {name=p1 lab=B_0_H}
 N -400 -20 -340 -20 {}
-C {lab_pin.sym} -340 -20 0 1 {name=l8 sig_type=std_logic lab=B3}
-C {ipin.sym} -400 0 0 0 {name=p9 lab=B0B}
+C {lab_pin.sym} -340 -20 0 1 {name=l8 sig_type=std_logic lab=B_0_H}
+C {ipin.sym} -400 0 0 0 {name=p15 lab=B_3_HB}
 N -400 0 -340 0 {}
-C {lab_pin.sym} -340 0 0 1 {name=l10 sig_type=std_logic lab=B0B}
-C {ipin.sym} -400 20 0 0 {name=p11 lab=B1B}
+C {lab_pin.sym} -340 0 0 1 {name=l10 sig_type=std_logic lab=B_3_HB}
+C {ipin.sym} -400 20 0 0 {name=p13 lab=B_2_HB}
 N -400 20 -340 20 {}
-C {lab_pin.sym} -340 20 0 1 {name=l12 sig_type=std_logic lab=B1B}
-C {ipin.sym} -400 40 0 0 {name=p13 lab=B2B}
+C {lab_pin.sym} -340 20 0 1 {name=l12 sig_type=std_logic lab=B_2_HB}
+C {ipin.sym} -400 40 0 0 {name=p11 lab=B_1_HB}
 N -400 40 -340 40 {}
-C {lab_pin.sym} -340 40 0 1 {name=l14 sig_type=std_logic lab=B2B}
-C {ipin.sym} -400 60 0 0 {name=p15 lab=B3B}
+C {lab_pin.sym} -340 40 0 1 {name=l14 sig_type=std_logic lab=B_1_HB}
+C {ipin.sym} -400 60 0 0 {name=p9 lab=B_0_HB}
 N -400 60 -340 60 {}
-C {lab_pin.sym} -340 60 0 1 {name=l16 sig_type=std_logic lab=B3B}
-C {ipin.sym} -400 80 0 0 {name=p17 lab=PUSH}
+C {lab_pin.sym} -340 60 0 1 {name=l16 sig_type=std_logic lab=B_0_HB}
+C {ipin.sym} -400 80 0 0 {name=p17 lab=PUSH_H}
 N -400 80 -340 80 {}
-C {lab_pin.sym} -340 80 0 1 {name=l18 sig_type=std_logic lab=PUSH}
-C {ipin.sym} -400 100 0 0 {name=p19 lab=PUSHB}
+C {lab_pin.sym} -340 80 0 1 {name=l18 sig_type=std_logic lab=PUSH_H}
+C {ipin.sym} -400 100 0 0 {name=p19 lab=PUSH_HB}
 N -400 100 -340 100 {}
-C {lab_pin.sym} -340 100 0 1 {name=l20 sig_type=std_logic lab=PUSHB}
-C {ipin.sym} -400 120 0 0 {name=p21 lab=PULL}
+C {lab_pin.sym} -340 100 0 1 {name=l20 sig_type=std_logic lab=PUSH_HB}
+C {ipin.sym} -400 120 0 0 {name=p21 lab=PULL_H}
 N -400 120 -340 120 {}
-C {lab_pin.sym} -340 120 0 1 {name=l22 sig_type=std_logic lab=PULL}
-C {ipin.sym} -400 140 0 0 {name=p23 lab=PULLB}
+C {lab_pin.sym} -340 120 0 1 {name=l22 sig_type=std_logic lab=PULL_H}
+C {ipin.sym} -400 140 0 0 {name=p23 lab=PULL_HB}
 N -400 140 -340 140 {}
-C {lab_pin.sym} -340 140 0 1 {name=l24 sig_type=std_logic lab=PULLB}
+C {lab_pin.sym} -340 140 0 1 {name=l24 sig_type=std_logic lab=PULL_HB}
 T {Push reference} 180 -1000 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -800 0 0 {name=MPR6
 l=2u
@@ -239,9 +239,9 @@ N 960 -500 960 -900 {}
 N 920 -340 960 -340 {}
 N 960 -340 960 -900 {}
 N 880 -500 840 -500 {}
-C {lab_pin.sym} 840 -500 0 0 {name=l30 sig_type=std_logic lab=PUSH}
+C {lab_pin.sym} 840 -500 0 0 {name=l30 sig_type=std_logic lab=PUSH_H}
 N 880 -340 840 -340 {}
-C {lab_pin.sym} 840 -340 0 0 {name=l31 sig_type=std_logic lab=PUSHB}
+C {lab_pin.sym} 840 -340 0 0 {name=l31 sig_type=std_logic lab=PUSH_HB}
 N 920 -470 920 -420 {}
 N 920 -420 920 -370 {}
 N 920 -310 920 -270 {}
@@ -324,9 +324,9 @@ N 1480 -560 1480 -610 {}
 N 1440 -460 1480 -460 {}
 N 1480 -460 1480 -560 {}
 N 1400 -560 1360 -560 {}
-C {lab_pin.sym} 1360 -560 0 0 {name=l33 sig_type=std_logic lab=B0}
+C {lab_pin.sym} 1360 -560 0 0 {name=l33 sig_type=std_logic lab=B_0_H}
 N 1400 -460 1360 -460 {}
-C {lab_pin.sym} 1360 -460 0 0 {name=l34 sig_type=std_logic lab=B0B}
+C {lab_pin.sym} 1360 -460 0 0 {name=l34 sig_type=std_logic lab=B_0_HB}
 N 1440 -530 1440 -510 {}
 N 1440 -510 1440 -490 {}
 N 1440 -510 1520 -510 {}
@@ -386,9 +386,9 @@ N 1860 -560 1860 -610 {}
 N 1820 -460 1860 -460 {}
 N 1860 -460 1860 -560 {}
 N 1780 -560 1740 -560 {}
-C {lab_pin.sym} 1740 -560 0 0 {name=l37 sig_type=std_logic lab=B1}
+C {lab_pin.sym} 1740 -560 0 0 {name=l37 sig_type=std_logic lab=B_1_H}
 N 1780 -460 1740 -460 {}
-C {lab_pin.sym} 1740 -460 0 0 {name=l38 sig_type=std_logic lab=B1B}
+C {lab_pin.sym} 1740 -460 0 0 {name=l38 sig_type=std_logic lab=B_1_HB}
 N 1820 -530 1820 -510 {}
 N 1820 -510 1820 -490 {}
 N 1820 -510 1900 -510 {}
@@ -446,9 +446,9 @@ N 2240 -560 2240 -610 {}
 N 2200 -460 2240 -460 {}
 N 2240 -460 2240 -560 {}
 N 2160 -560 2120 -560 {}
-C {lab_pin.sym} 2120 -560 0 0 {name=l41 sig_type=std_logic lab=B2}
+C {lab_pin.sym} 2120 -560 0 0 {name=l41 sig_type=std_logic lab=B_2_H}
 N 2160 -460 2120 -460 {}
-C {lab_pin.sym} 2120 -460 0 0 {name=l42 sig_type=std_logic lab=B2B}
+C {lab_pin.sym} 2120 -460 0 0 {name=l42 sig_type=std_logic lab=B_2_HB}
 N 2200 -530 2200 -510 {}
 N 2200 -510 2200 -490 {}
 N 2200 -510 2280 -510 {}
@@ -506,9 +506,9 @@ N 2620 -560 2620 -610 {}
 N 2580 -460 2620 -460 {}
 N 2620 -460 2620 -560 {}
 N 2540 -560 2500 -560 {}
-C {lab_pin.sym} 2500 -560 0 0 {name=l45 sig_type=std_logic lab=B3}
+C {lab_pin.sym} 2500 -560 0 0 {name=l45 sig_type=std_logic lab=B_3_H}
 N 2540 -460 2500 -460 {}
-C {lab_pin.sym} 2500 -460 0 0 {name=l46 sig_type=std_logic lab=B3B}
+C {lab_pin.sym} 2500 -460 0 0 {name=l46 sig_type=std_logic lab=B_3_HB}
 N 2580 -530 2580 -510 {}
 N 2580 -510 2580 -490 {}
 N 2580 -510 2660 -510 {}
@@ -739,9 +739,9 @@ spiceprefix=X
 }
 T {enable passes, gate load only} 940 230 0 0 0.2 0.2 {}
 N 880 340 840 340 {}
-C {lab_pin.sym} 840 340 0 0 {name=l57 sig_type=std_logic lab=PULL}
+C {lab_pin.sym} 840 340 0 0 {name=l57 sig_type=std_logic lab=PULL_H}
 N 880 500 840 500 {}
-C {lab_pin.sym} 840 500 0 0 {name=l58 sig_type=std_logic lab=PULLB}
+C {lab_pin.sym} 840 500 0 0 {name=l58 sig_type=std_logic lab=PULL_HB}
 N 920 340 960 340 {}
 N 960 340 960 900 {}
 N 920 500 960 500 {}
@@ -829,9 +829,9 @@ N 1480 560 1480 610 {}
 N 1440 460 1480 460 {}
 N 1480 460 1480 560 {}
 N 1400 460 1360 460 {}
-C {lab_pin.sym} 1360 460 0 0 {name=l60 sig_type=std_logic lab=B0}
+C {lab_pin.sym} 1360 460 0 0 {name=l60 sig_type=std_logic lab=B_0_H}
 N 1400 560 1360 560 {}
-C {lab_pin.sym} 1360 560 0 0 {name=l61 sig_type=std_logic lab=B0B}
+C {lab_pin.sym} 1360 560 0 0 {name=l61 sig_type=std_logic lab=B_0_HB}
 N 1440 490 1440 510 {}
 N 1440 510 1440 530 {}
 N 1440 510 1520 510 {}
@@ -891,9 +891,9 @@ N 1860 560 1860 610 {}
 N 1820 460 1860 460 {}
 N 1860 460 1860 560 {}
 N 1780 460 1740 460 {}
-C {lab_pin.sym} 1740 460 0 0 {name=l64 sig_type=std_logic lab=B1}
+C {lab_pin.sym} 1740 460 0 0 {name=l64 sig_type=std_logic lab=B_1_H}
 N 1780 560 1740 560 {}
-C {lab_pin.sym} 1740 560 0 0 {name=l65 sig_type=std_logic lab=B1B}
+C {lab_pin.sym} 1740 560 0 0 {name=l65 sig_type=std_logic lab=B_1_HB}
 N 1820 490 1820 510 {}
 N 1820 510 1820 530 {}
 N 1820 510 1900 510 {}
@@ -951,9 +951,9 @@ N 2240 560 2240 610 {}
 N 2200 460 2240 460 {}
 N 2240 460 2240 560 {}
 N 2160 460 2120 460 {}
-C {lab_pin.sym} 2120 460 0 0 {name=l68 sig_type=std_logic lab=B2}
+C {lab_pin.sym} 2120 460 0 0 {name=l68 sig_type=std_logic lab=B_2_H}
 N 2160 560 2120 560 {}
-C {lab_pin.sym} 2120 560 0 0 {name=l69 sig_type=std_logic lab=B2B}
+C {lab_pin.sym} 2120 560 0 0 {name=l69 sig_type=std_logic lab=B_2_HB}
 N 2200 490 2200 510 {}
 N 2200 510 2200 530 {}
 N 2200 510 2280 510 {}
@@ -1011,9 +1011,9 @@ N 2620 560 2620 610 {}
 N 2580 460 2620 460 {}
 N 2620 460 2620 560 {}
 N 2540 460 2500 460 {}
-C {lab_pin.sym} 2500 460 0 0 {name=l72 sig_type=std_logic lab=B3}
+C {lab_pin.sym} 2500 460 0 0 {name=l72 sig_type=std_logic lab=B_3_H}
 N 2540 560 2500 560 {}
-C {lab_pin.sym} 2500 560 0 0 {name=l73 sig_type=std_logic lab=B3B}
+C {lab_pin.sym} 2500 560 0 0 {name=l73 sig_type=std_logic lab=B_3_HB}
 N 2580 490 2580 510 {}
 N 2580 510 2580 530 {}
 N 2580 510 2660 510 {}

@@ -20,42 +20,42 @@ T {IN_BAL} -75 14 0 0 0.15 0.15 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=IP_BAL dir=in}
 L 4 -100 40 -80 40 {}
 T {IP_BAL} -75 34 0 0 0.15 0.15 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=B0 dir=in}
+B 5 -102.5 57.5 -97.5 62.5 {name=B_3_H dir=in}
 L 4 -100 60 -80 60 {}
-T {B0} -75 54 0 0 0.15 0.15 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=B1 dir=in}
+T {B_3_H} -75 54 0 0 0.15 0.15 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=B_2_H dir=in}
 L 4 -100 80 -80 80 {}
-T {B1} -75 74 0 0 0.15 0.15 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=B2 dir=in}
+T {B_2_H} -75 74 0 0 0.15 0.15 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=B_1_H dir=in}
 L 4 -100 100 -80 100 {}
-T {B2} -75 94 0 0 0.15 0.15 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=B3 dir=in}
+T {B_1_H} -75 94 0 0 0.15 0.15 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=B_0_H dir=in}
 L 4 -100 120 -80 120 {}
-T {B3} -75 114 0 0 0.15 0.15 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=B0B dir=in}
+T {B_0_H} -75 114 0 0 0.15 0.15 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=B_3_HB dir=in}
 L 4 -100 140 -80 140 {}
-T {B0B} -75 134 0 0 0.15 0.15 {}
-B 5 -102.5 157.5 -97.5 162.5 {name=B1B dir=in}
+T {B_3_HB} -75 134 0 0 0.15 0.15 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=B_2_HB dir=in}
 L 4 -100 160 -80 160 {}
-T {B1B} -75 154 0 0 0.15 0.15 {}
-B 5 -102.5 177.5 -97.5 182.5 {name=B2B dir=in}
+T {B_2_HB} -75 154 0 0 0.15 0.15 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=B_1_HB dir=in}
 L 4 -100 180 -80 180 {}
-T {B2B} -75 174 0 0 0.15 0.15 {}
-B 5 -102.5 197.5 -97.5 202.5 {name=B3B dir=in}
+T {B_1_HB} -75 174 0 0 0.15 0.15 {}
+B 5 -102.5 197.5 -97.5 202.5 {name=B_0_HB dir=in}
 L 4 -100 200 -80 200 {}
-T {B3B} -75 194 0 0 0.15 0.15 {}
-B 5 -102.5 217.5 -97.5 222.5 {name=PUSH dir=in}
+T {B_0_HB} -75 194 0 0 0.15 0.15 {}
+B 5 -102.5 217.5 -97.5 222.5 {name=PUSH_H dir=in}
 L 4 -100 220 -80 220 {}
-T {PUSH} -75 214 0 0 0.15 0.15 {}
-B 5 -102.5 237.5 -97.5 242.5 {name=PUSHB dir=in}
+T {PUSH_H} -75 214 0 0 0.15 0.15 {}
+B 5 -102.5 237.5 -97.5 242.5 {name=PUSH_HB dir=in}
 L 4 -100 240 -80 240 {}
-T {PUSHB} -75 234 0 0 0.15 0.15 {}
-B 5 -102.5 257.5 -97.5 262.5 {name=PULL dir=in}
+T {PUSH_HB} -75 234 0 0 0.15 0.15 {}
+B 5 -102.5 257.5 -97.5 262.5 {name=PULL_H dir=in}
 L 4 -100 260 -80 260 {}
-T {PULL} -75 254 0 0 0.15 0.15 {}
-B 5 -102.5 277.5 -97.5 282.5 {name=PULLB dir=in}
+T {PULL_H} -75 254 0 0 0.15 0.15 {}
+B 5 -102.5 277.5 -97.5 282.5 {name=PULL_HB dir=in}
 L 4 -100 280 -80 280 {}
-T {PULLB} -75 274 0 0 0.15 0.15 {}
+T {PULL_HB} -75 274 0 0 0.15 0.15 {}
 B 5 -102.5 297.5 -97.5 302.5 {name=VDDH dir=inout}
 L 4 -100 300 -80 300 {}
 T {VDDH} -75 294 0 0 0.15 0.15 {}

@@ -155,8 +155,8 @@ spiceprefix=X
 }
 T {minimum: little charge} 1320 -420 0 0 0.2 0.2 {}
 T {kicked into FA, FB} 1320 -400 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1230 -460 0 0 {name=l8 sig_type=std_logic lab=STROBE}
-C {lab_pin.sym} 1550 -460 0 1 {name=l9 sig_type=std_logic lab=STROBE}
+C {lab_pin.sym} 1230 -460 0 0 {name=l8 sig_type=std_logic lab=STROBE_H}
+C {lab_pin.sym} 1550 -460 0 1 {name=l9 sig_type=std_logic lab=STROBE_H}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 -100 0 0 {name=M8
 l=2u
 w=4u
@@ -214,10 +214,10 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-T {minimum: CLK one gate after STROBEB} 1020 260 0 0 0.2 0.2 {}
+T {minimum: CLK one gate after STROBE_HB} 1020 260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 50 0 1 {name=l16 sig_type=std_logic lab=VDDH}
 C {lab_pin.sym} 1200 250 0 1 {name=l17 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1120 150 0 0 {name=l18 sig_type=std_logic lab=STROBEB}
+C {lab_pin.sym} 1120 150 0 0 {name=l18 sig_type=std_logic lab=STROBE_HB}
 T {Regenerative latch} 1660 -660 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1760 -460 0 0 {name=M12
 l=1u
@@ -228,7 +228,7 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 T {long: limits the crowbar at the start} 1860 -470 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1710 -460 0 0 {name=l19 sig_type=std_logic lab=STROBEB}
+C {lab_pin.sym} 1710 -460 0 0 {name=l19 sig_type=std_logic lab=STROBE_HB}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1680 -300 0 0 {name=M13
 l=0.5u
 w=1u
@@ -255,7 +255,7 @@ spiceprefix=X
 }
 T {minimum, drains} 2035 -255 0 0 0.2 0.2 {}
 T {LT in reset} 2035 -235 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1950 -330 0 0 {name=l20 sig_type=std_logic lab=STROBEB}
+C {lab_pin.sym} 1950 -330 0 0 {name=l20 sig_type=std_logic lab=STROBE_HB}
 C {lab_pin.sym} 2020 -270 0 1 {name=l21 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1730 -300 0 1 {name=l22 sig_type=std_logic lab=VDDH}
 C {lab_pin.sym} 1830 -300 0 0 {name=l23 sig_type=std_logic lab=VDDH}
@@ -398,10 +398,10 @@ T {wide for 1.08 V at ss_cold} 2650 -130 0 0 0.2 0.2 {}
 T {full 3.3 V gate drive} 2650 10 0 0 0.2 0.2 {}
 C {iopin.sym} 2560 -200 0 0 {name=p42 lab=VDDL}
 C {opin.sym} 2640 -50 0 0 {name=p43 lab=OUT}
-C {ipin.sym} 40 640 0 0 {name=p44 lab=STROBE}
-C {lab_pin.sym} 100 640 0 1 {name=l45 sig_type=std_logic lab=STROBE}
-C {ipin.sym} 40 680 0 0 {name=p46 lab=STROBEB}
-C {lab_pin.sym} 100 680 0 1 {name=l47 sig_type=std_logic lab=STROBEB}
+C {ipin.sym} 40 640 0 0 {name=p44 lab=STROBE_H}
+C {lab_pin.sym} 100 640 0 1 {name=l45 sig_type=std_logic lab=STROBE_H}
+C {ipin.sym} 40 680 0 0 {name=p46 lab=STROBE_HB}
+C {lab_pin.sym} 100 680 0 1 {name=l47 sig_type=std_logic lab=STROBE_HB}
 C {lab_wire.sym} 700 -60 0 0 {name=l48 sig_type=std_logic lab=OA}
 C {lab_wire.sym} 1060 -20 0 0 {name=l49 sig_type=std_logic lab=OB}
 C {lab_wire.sym} 620 -140 0 0 {name=l50 sig_type=std_logic lab=VCAS}

@@ -20,12 +20,12 @@ T {INM} -75 14 0 0 0.15 0.15 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=PBIAS dir=in}
 L 4 -100 40 -80 40 {}
 T {PBIAS} -75 34 0 0 0.15 0.15 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=STROBE dir=in}
+B 5 -102.5 57.5 -97.5 62.5 {name=STROBE_H dir=in}
 L 4 -100 60 -80 60 {}
-T {STROBE} -75 54 0 0 0.15 0.15 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=STROBEB dir=in}
+T {STROBE_H} -75 54 0 0 0.15 0.15 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=STROBE_HB dir=in}
 L 4 -100 80 -80 80 {}
-T {STROBEB} -75 74 0 0 0.15 0.15 {}
+T {STROBE_HB} -75 74 0 0 0.15 0.15 {}
 B 5 -102.5 97.5 -97.5 102.5 {name=OUT dir=out}
 L 4 -100 100 -80 100 {}
 T {OUT} -75 94 0 0 0.15 0.15 {}

@@ -1054,10 +1054,10 @@ N 1400 480 1500 480 {}
 C {lab_wire.sym} 1300 160 0 0 {name=l240 sig_type=std_logic lab=U24}
 N 1700 510 1780 510 {}
 C {opin.sym} 1780 510 0 0 {name=p242 lab=TUP}
-C {lab_pin.sym} 1700 580 0 1 {name=l243 sig_type=std_logic lab=US0}
-C {lab_pin.sym} 1700 600 0 1 {name=l244 sig_type=std_logic lab=US0B}
-C {lab_pin.sym} 1700 620 0 1 {name=l245 sig_type=std_logic lab=US1}
-C {lab_pin.sym} 1700 640 0 1 {name=l246 sig_type=std_logic lab=US1B}
+C {lab_pin.sym} 1700 580 0 1 {name=l243 sig_type=std_logic lab=UNSAFE_SEL_0_H}
+C {lab_pin.sym} 1700 600 0 1 {name=l244 sig_type=std_logic lab=UNSAFE_SEL_0_HB}
+C {lab_pin.sym} 1700 620 0 1 {name=l245 sig_type=std_logic lab=UNSAFE_SEL_1_H}
+C {lab_pin.sym} 1700 640 0 1 {name=l246 sig_type=std_logic lab=UNSAFE_SEL_1_HB}
 C {lab_pin.sym} 1600 440 1 0 {name=l247 sig_type=std_logic lab=VDDH}
 C {lab_pin.sym} 1600 680 3 0 {name=l248 sig_type=std_logic lab=VSS}
 C {ms_mux4.sym} 1600 1110 0 0 {name=xtsp}
@@ -1079,10 +1079,10 @@ N 1400 1110 1500 1110 {}
 C {lab_wire.sym} 1300 1000 0 0 {name=l265 sig_type=std_logic lab=U10}
 N 1700 1140 1780 1140 {}
 C {opin.sym} 1780 1140 0 0 {name=p267 lab=TSP}
-C {lab_pin.sym} 1700 1210 0 1 {name=l268 sig_type=std_logic lab=SS0}
-C {lab_pin.sym} 1700 1230 0 1 {name=l269 sig_type=std_logic lab=SS0B}
-C {lab_pin.sym} 1700 1250 0 1 {name=l270 sig_type=std_logic lab=SS1}
-C {lab_pin.sym} 1700 1270 0 1 {name=l271 sig_type=std_logic lab=SS1B}
+C {lab_pin.sym} 1700 1210 0 1 {name=l268 sig_type=std_logic lab=SAFE_SEL_0_H}
+C {lab_pin.sym} 1700 1230 0 1 {name=l269 sig_type=std_logic lab=SAFE_SEL_0_HB}
+C {lab_pin.sym} 1700 1250 0 1 {name=l270 sig_type=std_logic lab=SAFE_SEL_1_H}
+C {lab_pin.sym} 1700 1270 0 1 {name=l271 sig_type=std_logic lab=SAFE_SEL_1_HB}
 C {lab_pin.sym} 1600 1070 1 0 {name=l272 sig_type=std_logic lab=VDDH}
 C {lab_pin.sym} 1600 1310 3 0 {name=l273 sig_type=std_logic lab=VSS}
 C {ms_mux4.sym} 1600 2070 2 1 {name=xtsn}
@@ -1104,10 +1104,10 @@ N 1400 2070 1500 2070 {}
 C {lab_wire.sym} 1300 2200 0 0 {name=l290 sig_type=std_logic lab=L10}
 N 1700 2040 1780 2040 {}
 C {opin.sym} 1780 2040 0 0 {name=p292 lab=TSN}
-C {lab_pin.sym} 1700 1970 0 1 {name=l293 sig_type=std_logic lab=SS0}
-C {lab_pin.sym} 1700 1950 0 1 {name=l294 sig_type=std_logic lab=SS0B}
-C {lab_pin.sym} 1700 1930 0 1 {name=l295 sig_type=std_logic lab=SS1}
-C {lab_pin.sym} 1700 1910 0 1 {name=l296 sig_type=std_logic lab=SS1B}
+C {lab_pin.sym} 1700 1970 0 1 {name=l293 sig_type=std_logic lab=SAFE_SEL_0_H}
+C {lab_pin.sym} 1700 1950 0 1 {name=l294 sig_type=std_logic lab=SAFE_SEL_0_HB}
+C {lab_pin.sym} 1700 1930 0 1 {name=l295 sig_type=std_logic lab=SAFE_SEL_1_H}
+C {lab_pin.sym} 1700 1910 0 1 {name=l296 sig_type=std_logic lab=SAFE_SEL_1_HB}
 C {lab_pin.sym} 1600 2110 3 0 {name=l297 sig_type=std_logic lab=VDDH}
 C {lab_pin.sym} 1600 1870 1 0 {name=l298 sig_type=std_logic lab=VSS}
 C {ms_mux4.sym} 1600 2720 2 1 {name=xtun}
@@ -1129,40 +1129,40 @@ N 1400 2720 1500 2720 {}
 C {lab_wire.sym} 1300 3040 0 0 {name=l315 sig_type=std_logic lab=L24}
 N 1700 2690 1780 2690 {}
 C {opin.sym} 1780 2690 0 0 {name=p317 lab=TUN}
-C {lab_pin.sym} 1700 2620 0 1 {name=l318 sig_type=std_logic lab=US0}
-C {lab_pin.sym} 1700 2600 0 1 {name=l319 sig_type=std_logic lab=US0B}
-C {lab_pin.sym} 1700 2580 0 1 {name=l320 sig_type=std_logic lab=US1}
-C {lab_pin.sym} 1700 2560 0 1 {name=l321 sig_type=std_logic lab=US1B}
+C {lab_pin.sym} 1700 2620 0 1 {name=l318 sig_type=std_logic lab=UNSAFE_SEL_0_H}
+C {lab_pin.sym} 1700 2600 0 1 {name=l319 sig_type=std_logic lab=UNSAFE_SEL_0_HB}
+C {lab_pin.sym} 1700 2580 0 1 {name=l320 sig_type=std_logic lab=UNSAFE_SEL_1_H}
+C {lab_pin.sym} 1700 2560 0 1 {name=l321 sig_type=std_logic lab=UNSAFE_SEL_1_HB}
 C {lab_pin.sym} 1600 2760 3 0 {name=l322 sig_type=std_logic lab=VDDH}
 C {lab_pin.sym} 1600 2520 1 0 {name=l323 sig_type=std_logic lab=VSS}
-T {xtup: U12 U16 U20 U24 picked by US1 US0} 1820 520 0 0 0.2 0.2 {}
-T {xtsp: U5 U6 U8 U10 picked by SS1 SS0} 1820 1150 0 0 0.2 0.2 {}
-T {xtsn: L5 L6 L8 L10 picked by SS1 SS0} 1820 2020 0 0 0.2 0.2 {}
-T {xtun: L12 L16 L20 L24 picked by US1 US0} 1820 2670 0 0 0.2 0.2 {}
+T {xtup: U12 U16 U20 U24 picked by UNSAFE_SEL_1_H UNSAFE_SEL_0_H} 1820 520 0 0 0.2 0.2 {}
+T {xtsp: U5 U6 U8 U10 picked by SAFE_SEL_1_H SAFE_SEL_0_H} 1820 1150 0 0 0.2 0.2 {}
+T {xtsn: L5 L6 L8 L10 picked by SAFE_SEL_1_H SAFE_SEL_0_H} 1820 2020 0 0 0.2 0.2 {}
+T {xtun: L12 L16 L20 L24 picked by UNSAFE_SEL_1_H UNSAFE_SEL_0_H} 1820 2670 0 0 0.2 0.2 {}
 N 2000 1500 2060 1500 {}
-C {ipin.sym} 2000 1500 0 0 {name=p329 lab=SS0}
-C {lab_pin.sym} 2060 1500 0 1 {name=l330 sig_type=std_logic lab=SS0}
+C {ipin.sym} 2000 1560 0 0 {name=p335 lab=SAFE_SEL_1_H}
+C {lab_pin.sym} 2060 1500 0 1 {name=l330 sig_type=std_logic lab=SAFE_SEL_0_H}
 N 2000 1530 2060 1530 {}
-C {ipin.sym} 2000 1530 0 0 {name=p332 lab=SS0B}
-C {lab_pin.sym} 2060 1530 0 1 {name=l333 sig_type=std_logic lab=SS0B}
+C {ipin.sym} 2000 1500 0 0 {name=p329 lab=SAFE_SEL_0_H}
+C {lab_pin.sym} 2060 1530 0 1 {name=l333 sig_type=std_logic lab=SAFE_SEL_0_HB}
 N 2000 1560 2060 1560 {}
-C {ipin.sym} 2000 1560 0 0 {name=p335 lab=SS1}
-C {lab_pin.sym} 2060 1560 0 1 {name=l336 sig_type=std_logic lab=SS1}
+C {ipin.sym} 2000 1680 0 0 {name=p347 lab=UNSAFE_SEL_1_H}
+C {lab_pin.sym} 2060 1560 0 1 {name=l336 sig_type=std_logic lab=SAFE_SEL_1_H}
 N 2000 1590 2060 1590 {}
-C {ipin.sym} 2000 1590 0 0 {name=p338 lab=SS1B}
-C {lab_pin.sym} 2060 1590 0 1 {name=l339 sig_type=std_logic lab=SS1B}
+C {ipin.sym} 2000 1620 0 0 {name=p341 lab=UNSAFE_SEL_0_H}
+C {lab_pin.sym} 2060 1590 0 1 {name=l339 sig_type=std_logic lab=SAFE_SEL_1_HB}
 N 2000 1620 2060 1620 {}
-C {ipin.sym} 2000 1620 0 0 {name=p341 lab=US0}
-C {lab_pin.sym} 2060 1620 0 1 {name=l342 sig_type=std_logic lab=US0}
+C {ipin.sym} 2000 1590 0 0 {name=p338 lab=SAFE_SEL_1_HB}
+C {lab_pin.sym} 2060 1620 0 1 {name=l342 sig_type=std_logic lab=UNSAFE_SEL_0_H}
 N 2000 1650 2060 1650 {}
-C {ipin.sym} 2000 1650 0 0 {name=p344 lab=US0B}
-C {lab_pin.sym} 2060 1650 0 1 {name=l345 sig_type=std_logic lab=US0B}
+C {ipin.sym} 2000 1530 0 0 {name=p332 lab=SAFE_SEL_0_HB}
+C {lab_pin.sym} 2060 1650 0 1 {name=l345 sig_type=std_logic lab=UNSAFE_SEL_0_HB}
 N 2000 1680 2060 1680 {}
-C {ipin.sym} 2000 1680 0 0 {name=p347 lab=US1}
-C {lab_pin.sym} 2060 1680 0 1 {name=l348 sig_type=std_logic lab=US1}
+C {ipin.sym} 2000 1710 0 0 {name=p350 lab=UNSAFE_SEL_1_HB}
+C {lab_pin.sym} 2060 1680 0 1 {name=l348 sig_type=std_logic lab=UNSAFE_SEL_1_H}
 N 2000 1710 2060 1710 {}
-C {ipin.sym} 2000 1710 0 0 {name=p350 lab=US1B}
-C {lab_pin.sym} 2060 1710 0 1 {name=l351 sig_type=std_logic lab=US1B}
+C {ipin.sym} 2000 1650 0 0 {name=p344 lab=UNSAFE_SEL_0_HB}
+C {lab_pin.sym} 2060 1710 0 1 {name=l351 sig_type=std_logic lab=UNSAFE_SEL_1_HB}
 C {sg13g2_pr/cap_cpara.sym} 2000 1850 0 0 {name=CT[16:1] model=cparasitic C=20f spiceprefix=X}
 N 2000 1820 2000 1790 {}
 C {lab_pin.sym} 2000 1790 0 1 {name=l354 sig_type=std_logic lab=U24,U20,U16,U12,U10,U8,U6,U5,L5,L6,L8,L10,L12,L16,L20,L24}

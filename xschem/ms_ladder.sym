@@ -26,30 +26,30 @@ T {RTOP} -75 34 0 0 0.15 0.15 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=FB dir=in}
 L 4 -100 60 -80 60 {}
 T {FB} -75 54 0 0 0.15 0.15 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=SS0 dir=in}
+B 5 -102.5 97.5 -97.5 102.5 {name=SAFE_SEL_1_H dir=in}
 L 4 -100 100 -80 100 {}
-T {SS0} -75 94 0 0 0.15 0.15 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=SS1 dir=in}
+T {SAFE_SEL_1_H} -75 94 0 0 0.15 0.15 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=SAFE_SEL_0_H dir=in}
 L 4 -100 120 -80 120 {}
-T {SS1} -75 114 0 0 0.15 0.15 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=US0 dir=in}
+T {SAFE_SEL_0_H} -75 114 0 0 0.15 0.15 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=UNSAFE_SEL_1_H dir=in}
 L 4 -100 140 -80 140 {}
-T {US0} -75 134 0 0 0.15 0.15 {}
-B 5 -102.5 157.5 -97.5 162.5 {name=US1 dir=in}
+T {UNSAFE_SEL_1_H} -75 134 0 0 0.15 0.15 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=UNSAFE_SEL_0_H dir=in}
 L 4 -100 160 -80 160 {}
-T {US1} -75 154 0 0 0.15 0.15 {}
-B 5 -102.5 177.5 -97.5 182.5 {name=SS0B dir=in}
+T {UNSAFE_SEL_0_H} -75 154 0 0 0.15 0.15 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=SAFE_SEL_1_HB dir=in}
 L 4 -100 180 -80 180 {}
-T {SS0B} -75 174 0 0 0.15 0.15 {}
-B 5 -102.5 197.5 -97.5 202.5 {name=SS1B dir=in}
+T {SAFE_SEL_1_HB} -75 174 0 0 0.15 0.15 {}
+B 5 -102.5 197.5 -97.5 202.5 {name=SAFE_SEL_0_HB dir=in}
 L 4 -100 200 -80 200 {}
-T {SS1B} -75 194 0 0 0.15 0.15 {}
-B 5 -102.5 217.5 -97.5 222.5 {name=US0B dir=in}
+T {SAFE_SEL_0_HB} -75 194 0 0 0.15 0.15 {}
+B 5 -102.5 217.5 -97.5 222.5 {name=UNSAFE_SEL_1_HB dir=in}
 L 4 -100 220 -80 220 {}
-T {US0B} -75 214 0 0 0.15 0.15 {}
-B 5 -102.5 237.5 -97.5 242.5 {name=US1B dir=in}
+T {UNSAFE_SEL_1_HB} -75 214 0 0 0.15 0.15 {}
+B 5 -102.5 237.5 -97.5 242.5 {name=UNSAFE_SEL_0_HB dir=in}
 L 4 -100 240 -80 240 {}
-T {US1B} -75 234 0 0 0.15 0.15 {}
+T {UNSAFE_SEL_0_HB} -75 234 0 0 0.15 0.15 {}
 B 5 97.5 97.5 102.5 102.5 {name=TUP dir=out}
 L 4 80 100 100 100 {}
 T {TUP} 75 94 0 1 0.15 0.15 {}

@@ -30,7 +30,7 @@ C {lab_pin.sym} 210 0 0 0 {name=l7 sig_type=std_logic lab=VDDH}
 N -20 0 -20 -110 {}
 N 280 0 280 -90 {}
 N 130 -150 130 -30 {}
-C {ipin.sym} 130 -150 0 0 {name=p11 lab=IN0}
+C {ipin.sym} 1210 -150 0 0 {name=p47 lab=IN_3}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 0 0 0 {name=MA1N
 l=0.45u
 w=1u
@@ -56,7 +56,7 @@ C {lab_pin.sym} 570 0 0 0 {name=l19 sig_type=std_logic lab=VDDH}
 N 340 0 340 -90 {}
 N 640 0 640 -110 {}
 N 490 -150 490 -30 {}
-C {ipin.sym} 490 -150 0 0 {name=p23 lab=IN1}
+C {ipin.sym} 850 -150 0 0 {name=p35 lab=IN_2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 0 0 0 {name=MB0N
 l=0.45u
 w=1u
@@ -82,7 +82,7 @@ C {lab_pin.sym} 930 0 0 0 {name=l31 sig_type=std_logic lab=VDDH}
 N 700 0 700 -110 {}
 N 1000 0 1000 -90 {}
 N 850 -150 850 -30 {}
-C {ipin.sym} 850 -150 0 0 {name=p35 lab=IN2}
+C {ipin.sym} 490 -150 0 0 {name=p23 lab=IN_1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1080 0 0 0 {name=MB1N
 l=0.45u
 w=1u
@@ -108,7 +108,7 @@ C {lab_pin.sym} 1290 0 0 0 {name=l43 sig_type=std_logic lab=VDDH}
 N 1060 0 1060 -90 {}
 N 1360 0 1360 -110 {}
 N 1210 -150 1210 -30 {}
-C {ipin.sym} 1210 -150 0 0 {name=p47 lab=IN3}
+C {ipin.sym} 130 -150 0 0 {name=p11 lab=IN_0}
 N 130 30 130 90 {}
 N 130 90 490 90 {}
 N 490 90 490 30 {}
@@ -173,15 +173,15 @@ C {opin.sym} 1400 330 0 0 {name=p80 lab=T}
 C {lab_wire.sym} 220 90 0 0 {name=l81 sig_type=std_logic lab=A}
 C {lab_wire.sym} 940 90 0 0 {name=l82 sig_type=std_logic lab=B}
 N -120 -90 1400 -90 {}
-C {ipin.sym} -120 -90 0 0 {name=p84 lab=S0}
+C {ipin.sym} -120 380 0 0 {name=p88 lab=S_1}
 N -120 -110 1400 -110 {}
-C {ipin.sym} -120 -110 0 0 {name=p86 lab=S0B}
+C {ipin.sym} -120 400 0 0 {name=p90 lab=S_1B}
 N -120 380 1200 380 {}
-C {ipin.sym} -120 380 0 0 {name=p88 lab=S1}
+C {ipin.sym} -120 -90 0 0 {name=p84 lab=S_0}
 N -120 400 1200 400 {}
-C {ipin.sym} -120 400 0 0 {name=p90 lab=S1B}
+C {ipin.sym} -120 -110 0 0 {name=p86 lab=S_0B}
 C {iopin.sym} -120 470 0 1 {name=p91 lab=VDDH}
 C {iopin.sym} -120 500 0 1 {name=p92 lab=VSS}
-T {Four-way tap mux: a tree of transmission gates, the first level picked by S0, the second by S1} -120 -260 0 0 0.3 0.3 {}
+T {Four-way tap mux: a tree of transmission gates, the first level picked by S_0, the second by S_1} -120 -260 0 0 0.3 0.3 {}
 T {NMOS 1u/0.45u: carries no DC current, minimum} -120 -220 0 0 0.2 0.2 {}
 T {PMOS 1u/0.45u: conducts at 1.65 V where the NMOS is weak} -120 -195 0 0 0.2 0.2 {}

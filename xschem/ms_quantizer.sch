@@ -19,21 +19,21 @@ C {iopin.sym} 100 300 0 1 {name=p10 lab=IP_Q}
 N 100 300 500 300 {}
 C {ipin.sym} 100 320 0 0 {name=p12 lab=VMID}
 N 100 320 500 320 {}
-C {ipin.sym} 100 400 0 0 {name=p14 lab=SS0}
+C {ipin.sym} 100 400 0 0 {name=p14 lab=SAFE_SEL_1_H}
 N 100 400 500 400 {}
-C {ipin.sym} 100 420 0 0 {name=p16 lab=SS1}
+C {ipin.sym} 100 420 0 0 {name=p16 lab=SAFE_SEL_0_H}
 N 100 420 500 420 {}
-C {ipin.sym} 100 440 0 0 {name=p18 lab=US0}
+C {ipin.sym} 100 440 0 0 {name=p18 lab=UNSAFE_SEL_1_H}
 N 100 440 500 440 {}
-C {ipin.sym} 100 460 0 0 {name=p20 lab=US1}
+C {ipin.sym} 100 460 0 0 {name=p20 lab=UNSAFE_SEL_0_H}
 N 100 460 500 460 {}
-C {ipin.sym} 100 480 0 0 {name=p22 lab=SS0B}
+C {ipin.sym} 100 480 0 0 {name=p22 lab=SAFE_SEL_1_HB}
 N 100 480 500 480 {}
-C {ipin.sym} 100 500 0 0 {name=p24 lab=SS1B}
+C {ipin.sym} 100 500 0 0 {name=p24 lab=SAFE_SEL_0_HB}
 N 100 500 500 500 {}
-C {ipin.sym} 100 520 0 0 {name=p26 lab=US0B}
+C {ipin.sym} 100 520 0 0 {name=p26 lab=UNSAFE_SEL_1_HB}
 N 100 520 500 520 {}
-C {ipin.sym} 100 540 0 0 {name=p28 lab=US1B}
+C {ipin.sym} 100 540 0 0 {name=p28 lab=UNSAFE_SEL_0_HB}
 N 100 540 500 540 {}
 C {ipin.sym} 100 40 0 0 {name=p30 lab=ELEC}
 N 100 40 1100 40 {}
@@ -45,8 +45,8 @@ N 900 400 900 120 {}
 N 900 120 1200 120 {}
 C {lab_wire.sym} 760 400 0 0 {name=l38 sig_type=std_logic lab=TUP}
 C {lab_pin.sym} 1200 140 0 0 {name=l39 sig_type=std_logic lab=IP_Q}
-C {lab_pin.sym} 1200 160 0 0 {name=l40 sig_type=std_logic lab=STROBE}
-C {lab_pin.sym} 1200 180 0 0 {name=l41 sig_type=std_logic lab=STROBEB}
+C {lab_pin.sym} 1200 160 0 0 {name=l40 sig_type=std_logic lab=STROBE_H}
+C {lab_pin.sym} 1200 180 0 0 {name=l41 sig_type=std_logic lab=STROBE_HB}
 C {lab_pin.sym} 1200 200 0 0 {name=l42 sig_type=std_logic lab=UP}
 C {lab_pin.sym} 1200 220 0 0 {name=l43 sig_type=std_logic lab=VDDH}
 C {lab_pin.sym} 1200 240 0 0 {name=l44 sig_type=std_logic lab=VDDL}
@@ -61,8 +61,8 @@ N 940 420 940 370 {}
 N 940 370 1200 370 {}
 C {lab_wire.sym} 760 420 0 0 {name=l54 sig_type=std_logic lab=TSP}
 C {lab_pin.sym} 1200 390 0 0 {name=l55 sig_type=std_logic lab=IP_Q}
-C {lab_pin.sym} 1200 410 0 0 {name=l56 sig_type=std_logic lab=STROBE}
-C {lab_pin.sym} 1200 430 0 0 {name=l57 sig_type=std_logic lab=STROBEB}
+C {lab_pin.sym} 1200 410 0 0 {name=l56 sig_type=std_logic lab=STROBE_H}
+C {lab_pin.sym} 1200 430 0 0 {name=l57 sig_type=std_logic lab=STROBE_HB}
 C {lab_pin.sym} 1200 450 0 0 {name=l58 sig_type=std_logic lab=SP}
 C {lab_pin.sym} 1200 470 0 0 {name=l59 sig_type=std_logic lab=VDDH}
 C {lab_pin.sym} 1200 490 0 0 {name=l60 sig_type=std_logic lab=VDDL}
@@ -77,8 +77,8 @@ N 1020 440 1020 600 {}
 N 1020 600 1200 600 {}
 C {lab_wire.sym} 760 440 0 0 {name=l70 sig_type=std_logic lab=TSN}
 C {lab_pin.sym} 1200 640 0 0 {name=l71 sig_type=std_logic lab=IP_Q}
-C {lab_pin.sym} 1200 660 0 0 {name=l72 sig_type=std_logic lab=STROBE}
-C {lab_pin.sym} 1200 680 0 0 {name=l73 sig_type=std_logic lab=STROBEB}
+C {lab_pin.sym} 1200 660 0 0 {name=l72 sig_type=std_logic lab=STROBE_H}
+C {lab_pin.sym} 1200 680 0 0 {name=l73 sig_type=std_logic lab=STROBE_HB}
 C {lab_pin.sym} 1200 700 0 0 {name=l74 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 1200 720 0 0 {name=l75 sig_type=std_logic lab=VDDH}
 C {lab_pin.sym} 1200 740 0 0 {name=l76 sig_type=std_logic lab=VDDL}
@@ -93,8 +93,8 @@ N 980 460 980 850 {}
 N 980 850 1200 850 {}
 C {lab_wire.sym} 760 460 0 0 {name=l86 sig_type=std_logic lab=TUN}
 C {lab_pin.sym} 1200 890 0 0 {name=l87 sig_type=std_logic lab=IP_Q}
-C {lab_pin.sym} 1200 910 0 0 {name=l88 sig_type=std_logic lab=STROBE}
-C {lab_pin.sym} 1200 930 0 0 {name=l89 sig_type=std_logic lab=STROBEB}
+C {lab_pin.sym} 1200 910 0 0 {name=l88 sig_type=std_logic lab=STROBE_H}
+C {lab_pin.sym} 1200 930 0 0 {name=l89 sig_type=std_logic lab=STROBE_HB}
 C {lab_pin.sym} 1200 950 0 0 {name=l90 sig_type=std_logic lab=UN}
 C {lab_pin.sym} 1200 970 0 0 {name=l91 sig_type=std_logic lab=VDDH}
 C {lab_pin.sym} 1200 990 0 0 {name=l92 sig_type=std_logic lab=VDDL}
@@ -114,14 +114,14 @@ C {lab_pin.sym} 1640 160 0 0 {name=l105 sig_type=std_logic lab=SN}
 C {opin.sym} 1700 190 0 0 {name=p106 lab=UN}
 N 1640 190 1700 190 {}
 C {lab_pin.sym} 1640 190 0 0 {name=l108 sig_type=std_logic lab=UN}
-C {ipin.sym} 100 700 0 0 {name=p109 lab=STROBE}
+C {ipin.sym} 100 700 0 0 {name=p109 lab=STROBE_H}
 N 100 700 400 700 {}
-C {lab_pin.sym} 400 700 0 1 {name=l111 sig_type=std_logic lab=STROBE}
+C {lab_pin.sym} 400 700 0 1 {name=l111 sig_type=std_logic lab=STROBE_H}
 C {sg13g2_pr/cap_cpara.sym} 300 730 0 0 {name=CW8 model=cparasitic C=50f spiceprefix=X}
 C {lab_pin.sym} 300 760 0 0 {name=l113 sig_type=std_logic lab=VSS}
-C {ipin.sym} 100 780 0 0 {name=p114 lab=STROBEB}
+C {ipin.sym} 100 780 0 0 {name=p114 lab=STROBE_HB}
 N 100 780 400 780 {}
-C {lab_pin.sym} 400 780 0 1 {name=l116 sig_type=std_logic lab=STROBEB}
+C {lab_pin.sym} 400 780 0 1 {name=l116 sig_type=std_logic lab=STROBE_HB}
 C {sg13g2_pr/cap_cpara.sym} 300 810 0 0 {name=CW9 model=cparasitic C=50f spiceprefix=X}
 C {lab_pin.sym} 300 840 0 0 {name=l118 sig_type=std_logic lab=VSS}
 C {iopin.sym} 100 900 0 1 {name=p119 lab=VDDH}

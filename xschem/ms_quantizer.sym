@@ -23,36 +23,36 @@ T {VMID} -75 14 0 0 0.15 0.15 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=IP_Q dir=inout}
 L 4 -100 40 -80 40 {}
 T {IP_Q} -75 34 0 0 0.15 0.15 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=STROBE dir=in}
+B 5 -102.5 77.5 -97.5 82.5 {name=STROBE_H dir=in}
 L 4 -100 80 -80 80 {}
-T {STROBE} -75 74 0 0 0.15 0.15 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=STROBEB dir=in}
+T {STROBE_H} -75 74 0 0 0.15 0.15 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=STROBE_HB dir=in}
 L 4 -100 100 -80 100 {}
-T {STROBEB} -75 94 0 0 0.15 0.15 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=SS0 dir=in}
+T {STROBE_HB} -75 94 0 0 0.15 0.15 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=SAFE_SEL_1_H dir=in}
 L 4 -100 140 -80 140 {}
-T {SS0} -75 134 0 0 0.15 0.15 {}
-B 5 -102.5 157.5 -97.5 162.5 {name=SS1 dir=in}
+T {SAFE_SEL_1_H} -75 134 0 0 0.15 0.15 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=SAFE_SEL_0_H dir=in}
 L 4 -100 160 -80 160 {}
-T {SS1} -75 154 0 0 0.15 0.15 {}
-B 5 -102.5 177.5 -97.5 182.5 {name=US0 dir=in}
+T {SAFE_SEL_0_H} -75 154 0 0 0.15 0.15 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=UNSAFE_SEL_1_H dir=in}
 L 4 -100 180 -80 180 {}
-T {US0} -75 174 0 0 0.15 0.15 {}
-B 5 -102.5 197.5 -97.5 202.5 {name=US1 dir=in}
+T {UNSAFE_SEL_1_H} -75 174 0 0 0.15 0.15 {}
+B 5 -102.5 197.5 -97.5 202.5 {name=UNSAFE_SEL_0_H dir=in}
 L 4 -100 200 -80 200 {}
-T {US1} -75 194 0 0 0.15 0.15 {}
-B 5 -102.5 217.5 -97.5 222.5 {name=SS0B dir=in}
+T {UNSAFE_SEL_0_H} -75 194 0 0 0.15 0.15 {}
+B 5 -102.5 217.5 -97.5 222.5 {name=SAFE_SEL_1_HB dir=in}
 L 4 -100 220 -80 220 {}
-T {SS0B} -75 214 0 0 0.15 0.15 {}
-B 5 -102.5 237.5 -97.5 242.5 {name=SS1B dir=in}
+T {SAFE_SEL_1_HB} -75 214 0 0 0.15 0.15 {}
+B 5 -102.5 237.5 -97.5 242.5 {name=SAFE_SEL_0_HB dir=in}
 L 4 -100 240 -80 240 {}
-T {SS1B} -75 234 0 0 0.15 0.15 {}
-B 5 -102.5 257.5 -97.5 262.5 {name=US0B dir=in}
+T {SAFE_SEL_0_HB} -75 234 0 0 0.15 0.15 {}
+B 5 -102.5 257.5 -97.5 262.5 {name=UNSAFE_SEL_1_HB dir=in}
 L 4 -100 260 -80 260 {}
-T {US0B} -75 254 0 0 0.15 0.15 {}
-B 5 -102.5 277.5 -97.5 282.5 {name=US1B dir=in}
+T {UNSAFE_SEL_1_HB} -75 254 0 0 0.15 0.15 {}
+B 5 -102.5 277.5 -97.5 282.5 {name=UNSAFE_SEL_0_HB dir=in}
 L 4 -100 280 -80 280 {}
-T {US1B} -75 274 0 0 0.15 0.15 {}
+T {UNSAFE_SEL_0_HB} -75 274 0 0 0.15 0.15 {}
 B 5 97.5 97.5 102.5 102.5 {name=UP dir=out}
 L 4 80 100 100 100 {}
 T {UP} 75 94 0 1 0.15 0.15 {}
