@@ -398,9 +398,41 @@ module ms_ctrl (
   end
 
   // Comparator strobe
-  // STROBE is the clock's low phase gated by a flop. The enable rises only after the clock-to-output
-  // delay of a rising edge, when the inverted clock is already low, so the clock inverter must stay
-  // faster than that flop to keep STROBE free of a glitch at the rising edge.
-  assign STROBE = ~CLK & strobe_enable;
+  // The kit's integrated clock gate, fed the inverted clock, holds the enable in its latch while CLK is
+  // low and passes that low phase as STROBE. Its Liberty view carries the gate's setup and hold checks,
+  // so the flow times the enable against the clock. STROBE is also held low by RST_N, because the gate's
+  // latch keeps an unknown state until the first high phase of the clock after power-up.
+  logic clock_n, strobe_gated;
+
+  assign clock_n = ~CLK;
+
+  sg13g2_lgcp_1 strobe_gate (
+    .CLK (clock_n),
+    .GATE(strobe_enable),
+    .GCLK(strobe_gated)
+  );
+
+  assign STROBE = strobe_gated & RST_N;
 
 endmodule
+
+`ifndef SYNTHESIS
+// Kit clock gate for simulation
+// The function of sg13g2_lgcp_1 as the kit's Verilog view gives it: a latch open while CLK is low and
+// the AND of CLK with the latched enable. The kit's Verilog file does not compile in Icarus as a whole.
+module sg13g2_lgcp_1 (
+  output logic GCLK,
+  input  logic CLK,
+  input  logic GATE
+);
+
+  logic enable;
+
+  always_latch begin
+    if (!CLK) enable <= GATE;
+  end
+
+  assign GCLK = CLK & enable;
+
+endmodule
+`endif
