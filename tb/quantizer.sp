@@ -12,31 +12,35 @@ iref vddh nref 2u
 xnref nref nref 0 0 sg13_hv_nmos w=4u l=8u
 xnbias ipq nref 0 0 sg13_hv_nmos w=4u l=8u
 
-* strobe during the clock's low phase through a kit buffer and a level shifter
-* A sine source has no breakpoints. With a pulse source, a search step resumed after `stop` could land
-* a rounding error short of the pulse's breakpoint, and ngspice then stopped with a time step too small.
-* The kit buffer squares the sine, as the controller's output cell does in the channel.
-vstrobe strobe_src 0 sin({vddl/2} {vddl/2} 1meg 0 0 -180)
+* strobe during the clock's low phase through three inverters on the 3.3 V supply
+* The drawn configuration holds the quantizer alone, so the bench squares its own strobe on VDDH rather
+* than through ms_ls, whose delay and edges the ls bench holds. A sine source has no breakpoints, which a
+* search step resumed after `stop` could land a rounding error short of.
+vstrobe strobe_src 0 sin({vdd/2} {vdd/2} 1meg 0 0 0)
 rstrobe strobe_src strobe_in 1k
-xstrobe strobe_l strobe_in vddl 0 sg13g2_buf_1
-xls strobe_l strobe strobeb vddh vddl 0 ms_ls
+xsquare_p square strobe_in vddh vddh sg13_hv_pmos w=2u l=0.45u
+xsquare_n square strobe_in 0 0 sg13_hv_nmos w=1u l=0.45u
+xstrobeb_p strobe_hb square vddh vddh sg13_hv_pmos w=8u l=0.45u
+xstrobeb_n strobe_hb square 0 0 sg13_hv_nmos w=4u l=0.45u
+xstrobe_p strobe_h strobe_hb vddh vddh sg13_hv_pmos w=8u l=0.45u
+xstrobe_n strobe_h strobe_hb 0 0 sg13_hv_nmos w=4u l=0.45u
 
 * select the default thresholds, safe 00 and unsafe 01
-rss0 0 ss0 10k
-rss0b vddh ss0b 10k
-rss1 0 ss1 10k
-rss1b vddh ss1b 10k
-rus0 vddh us0 10k
-rus0b 0 us0b 10k
-rus1 0 us1 10k
-rus1b vddh us1b 10k
+rsafe_sel_0 0 safe_sel_0_h 10k
+rsafe_sel_0b vddh safe_sel_0_hb 10k
+rsafe_sel_1 0 safe_sel_1_h 10k
+rsafe_sel_1b vddh safe_sel_1_hb 10k
+runsafe_sel_0 vddh unsafe_sel_0_h 10k
+runsafe_sel_0b 0 unsafe_sel_0_hb 10k
+runsafe_sel_1 0 unsafe_sel_1_h 10k
+runsafe_sel_1b vddh unsafe_sel_1_hb 10k
 
 * drive the electrode through its series resistance
 velec elec_src 0 dc 1.6580
 relec elec_src elec 1k
 
 * place the quantizer under test
-xq elec vmid ipq strobe strobeb ss0 ss1 us0 us1 ss0b ss1b us0b us1b up sp sn un vddh vddl 0 ms_quantizer
+xq elec vmid ipq strobe_h strobe_hb safe_sel_1_h safe_sel_0_h unsafe_sel_1_h unsafe_sel_0_h safe_sel_1_hb safe_sel_0_hb unsafe_sel_1_hb unsafe_sel_0_hb up sp sn un vddh vddl 0 ms_quantizer
 
 * load each output with the controller's input cell and its wire
 xin_up up_in up vddl 0 sg13g2_buf_1
@@ -83,26 +87,22 @@ while index < 4
     alter velec dc = $&volts
     let cycle = cycle + 1
 
-    * Pause once more at 0.45 us, before the strobe's rising edge, so that the step is small when the
-    * edge comes. Without it, two of the first four ss_cold samples stopped with a time step too small there.
-    let pause = 0
-    while pause < 2
-      let stop_time = (cycle - 1) * 1e-6 + 0.45e-6 + pause * 0.53e-6
-      stop when time = $&stop_time
-      if cycle + pause = 1
-        run
-      else
-        resume
-      end
+    * run on to 0.98 us, past the strobe and before the next clock edge
+    * A second pause ahead of the strobe's rise, which served the strobe through ms_ls, stopped tt
+    * sample 2 with no convergence on resuming once the bench squared its own strobe.
+    let stop_time = (cycle - 1) * 1e-6 + 0.98e-6
+    stop when time = $&stop_time
+    if cycle = 1
+      run
+    else
+      resume
+    end
 
-      * give up if the transient stopped short
-      let last = length(time) - 1
-      if abs(time[last] - stop_time) gt 1e-9
-        echo "the transient stopped before strobe $&cycle"
-        let failed = 1
-        break
-      end
-      let pause = pause + 1
+    * give up if the transient stopped short
+    let last = length(time) - 1
+    if abs(time[last] - stop_time) gt 1e-9
+      echo "the transient stopped before strobe $&cycle"
+      let failed = 1
     end
     if failed = 1
       break
