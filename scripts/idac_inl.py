@@ -72,6 +72,11 @@ def endpoint_inl(currents):
     code of the worst pair. Code 128 takes its own measured current, because the
     MSB alone sees other gate and cascode lines than with every bit on.
     """
+    return signed_worst(inl_curve(currents))
+
+
+def inl_curve(currents):
+    """Endpoint INL in LSB of every code from 0 to 255, from the superposed bit currents."""
     weights = bit_currents(currents)
     lsb = sum(weights) / FULL_SCALE
     inl = []
@@ -80,7 +85,7 @@ def endpoint_inl(currents):
         if code == MSB_CODE:
             output = currents[f"c{MSB_CODE}"] - currents["c0"]
         inl.append(output / lsb - code)
-    return signed_worst(inl)
+    return inl
 
 
 def bit_currents(currents):

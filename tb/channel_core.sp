@@ -36,12 +36,12 @@ cel ecap vmid 100n
 
 xch vddh vddl 0 ibias vmid elec
 + rst_n clk stim cal_en
-+ cath_7 cath_6 cath_5 cath_4 cath_3 cath_2 cath_1 cath_0
-+ anod_7 anod_6 anod_5 anod_4 anod_3 anod_2 anod_1 anod_0
++ cath_code_7 cath_code_6 cath_code_5 cath_code_4 cath_code_3 cath_code_2 cath_code_1 cath_code_0
++ anod_code_7 anod_code_6 anod_code_5 anod_code_4 anod_code_3 anod_code_2 anod_code_1 anod_code_0
 + pw_7 pw_6 pw_5 pw_4 pw_3 pw_2 pw_1 pw_0
 + ipg_7 ipg_6 ipg_5 ipg_4 ipg_3 ipg_2 ipg_1 ipg_0
-+ bal_3 bal_2 bal_1 bal_0 burst_3 burst_2 burst_1 burst_0
-+ ssel_1 ssel_0 usel_1 usel_0
++ bal_code_3 bal_code_2 bal_code_1 bal_code_0 burst_3 burst_2 burst_1 burst_0
++ safe_sel_1 safe_sel_0 unsafe_sel_1 unsafe_sel_0
 + trim_8 trim_7 trim_6 trim_5 trim_4 trim_3 trim_2 trim_1 trim_0
 + count_11 count_10 count_9 count_8 count_7 count_6 count_5 count_4 count_3 count_2 count_1 count_0
 + safe cal_done busy fault ms_channel
@@ -61,6 +61,11 @@ meas tran t_anod_end when v(xch.en_a_l)=0.6 fall=1
 let t_first = t_anod_end + 2e-6
 let t_residual = t_first + 150e-6
 let v_cap = v(ecap) - v(vmid)
+let v_elec = v(elec) - v(vmid)
+
+* keep the waveform for the datasheet's proof-pulse plot
+wrdata channel_wave.txt v_cap v_elec v(xch.push_l) v(xch.pull_l) v(xch.strobe_l)
+
 meas tran start_v find v_cap at=$&t_first
 meas tran residual_v find v_cap at=$&t_residual
 meas tran pull_us integ v(xch.pull_l) from=$&t_first to=$&t_residual

@@ -17,52 +17,52 @@ xquant_diode ip_q ip_q vddh vddh sg13_hv_pmos w=8u l=4u ng=1
 * every 16 us (codes 0, 1, 3, 7 ... 255), so each step adds one bit current. Code 255
 * is then held while ELEC is swept from 0.9 to 2.2 V, and at 190 us the lower seven bits
 * turn off, leaving code 128 alone until 206 us. Edges are 20 ns.
-vd0_src d0_src 0 pwl(0 0 20u 0 20.02u {vddl} 189.98u {vddl} 190u 0 210u 0) r=0
-vd1_src d1_src 0 pwl(0 0 36u 0 36.02u {vddl} 189.98u {vddl} 190u 0 210u 0) r=0
-vd2_src d2_src 0 pwl(0 0 52u 0 52.02u {vddl} 189.98u {vddl} 190u 0 210u 0) r=0
-vd3_src d3_src 0 pwl(0 0 68u 0 68.02u {vddl} 189.98u {vddl} 190u 0 210u 0) r=0
-vd4_src d4_src 0 pwl(0 0 84u 0 84.02u {vddl} 189.98u {vddl} 190u 0 210u 0) r=0
-vd5_src d5_src 0 pwl(0 0 100u 0 100.02u {vddl} 189.98u {vddl} 190u 0 210u 0) r=0
-vd6_src d6_src 0 pwl(0 0 116u 0 116.02u {vddl} 189.98u {vddl} 190u 0 210u 0) r=0
-vd7_src d7_src 0 pwl(0 0 132u 0 132.02u {vddl} 205.98u {vddl} 206u 0 210u 0) r=0
+vd_0_src d_0_src 0 pwl(0 0 20u 0 20.02u {vddl} 189.98u {vddl} 190u 0 210u 0) r=0
+vd_1_src d_1_src 0 pwl(0 0 36u 0 36.02u {vddl} 189.98u {vddl} 190u 0 210u 0) r=0
+vd_2_src d_2_src 0 pwl(0 0 52u 0 52.02u {vddl} 189.98u {vddl} 190u 0 210u 0) r=0
+vd_3_src d_3_src 0 pwl(0 0 68u 0 68.02u {vddl} 189.98u {vddl} 190u 0 210u 0) r=0
+vd_4_src d_4_src 0 pwl(0 0 84u 0 84.02u {vddl} 189.98u {vddl} 190u 0 210u 0) r=0
+vd_5_src d_5_src 0 pwl(0 0 100u 0 100.02u {vddl} 189.98u {vddl} 190u 0 210u 0) r=0
+vd_6_src d_6_src 0 pwl(0 0 116u 0 116.02u {vddl} 189.98u {vddl} 190u 0 210u 0) r=0
+vd_7_src d_7_src 0 pwl(0 0 132u 0 132.02u {vddl} 205.98u {vddl} 206u 0 210u 0) r=0
 ven_c_src en_c_src 0 pwl(0 0 5u 0 5.02u {vddl} 205.98u {vddl} 206u 0)
 ven_a_src en_a_src 0 pwl(0 0 215u 0 215.02u {vddl} 415.98u {vddl} 416u 0)
 
 * controller outputs through their source impedance into the level shifters
-rd0 d0_src d0_l 1k
-rd1 d1_src d1_l 1k
-rd2 d2_src d2_l 1k
-rd3 d3_src d3_l 1k
-rd4 d4_src d4_l 1k
-rd5 d5_src d5_l 1k
-rd6 d6_src d6_l 1k
-rd7 d7_src d7_l 1k
+rd_0 d_0_src d_0_l 1k
+rd_1 d_1_src d_1_l 1k
+rd_2 d_2_src d_2_l 1k
+rd_3 d_3_src d_3_l 1k
+rd_4 d_4_src d_4_l 1k
+rd_5 d_5_src d_5_l 1k
+rd_6 d_6_src d_6_l 1k
+rd_7 d_7_src d_7_l 1k
 ren_c en_c_src en_c_l 1k
 ren_a en_a_src en_a_l 1k
-xls_d0 d0_l d0 d0b vddh vddl 0 ms_ls
-xls_d1 d1_l d1 d1b vddh vddl 0 ms_ls
-xls_d2 d2_l d2 d2b vddh vddl 0 ms_ls
-xls_d3 d3_l d3 d3b vddh vddl 0 ms_ls
-xls_d4 d4_l d4 d4b vddh vddl 0 ms_ls
-xls_d5 d5_l d5 d5b vddh vddl 0 ms_ls
-xls_d6 d6_l d6 d6b vddh vddl 0 ms_ls
-xls_d7 d7_l d7 d7b vddh vddl 0 ms_ls
-xls_en_c en_c_l en_c en_cb vddh vddl 0 ms_ls
-xls_en_a en_a_l en_a en_ab vddh vddl 0 ms_ls
+xls_d_0 d_0_l d_0_h d_0_hb vddh vddl 0 ms_ls
+xls_d_1 d_1_l d_1_h d_1_hb vddh vddl 0 ms_ls
+xls_d_2 d_2_l d_2_h d_2_hb vddh vddl 0 ms_ls
+xls_d_3 d_3_l d_3_h d_3_hb vddh vddl 0 ms_ls
+xls_d_4 d_4_l d_4_h d_4_hb vddh vddl 0 ms_ls
+xls_d_5 d_5_l d_5_h d_5_hb vddh vddl 0 ms_ls
+xls_d_6 d_6_l d_6_h d_6_hb vddh vddl 0 ms_ls
+xls_d_7 d_7_l d_7_h d_7_hb vddh vddl 0 ms_ls
+xls_en_c en_c_l en_c_h en_c_hb vddh vddl 0 ms_ls
+xls_en_a en_a_l en_a_h en_a_hb vddh vddl 0 ms_ls
 
 * electrode held through 10 Ohm, swept after code 255 has settled
 velec elec_src 0 pwl(0 1.65 148u 1.65 151u 0.9 154u 0.9 184u 2.2 187u 1.65 210u 1.65) r=0
 relec elec_src elec 10
 
-xdut elec in_idac ip_idac d0 d1 d2 d3 d4 d5 d6 d7 d0b d1b d2b d3b d4b d5b d6b d7b
-+ en_c en_cb en_a en_ab vddh 0 ms_idac
+xdut elec in_idac ip_idac d_7_h d_6_h d_5_h d_4_h d_3_h d_2_h d_1_h d_0_h
++ d_7_hb d_6_hb d_5_hb d_4_hb d_3_hb d_2_hb d_1_hb d_0_hb en_c_h en_c_hb en_a_h en_a_hb vddh 0 ms_idac
 
 * Tighten the local truncation control. With the default trtol of 7 the step across a
 * level-shifter flip is long enough for Newton to diverge in some mismatch samples, and
 * the run then stops with 'timestep too small'.
 .option trtol=1
 .tran 50n 420u 0 0.5u
-.save i(velec)
+.save i(velec) v(elec)
 
 .control
 run
@@ -70,6 +70,9 @@ run
 * take the sink as positive current out of ELEC, the source as positive into it
 let isink = -i(velec)
 let isource = i(velec)
+
+* keep the waveform for the datasheet's transfer and compliance plots
+wrdata idac_wave.txt v(elec) isink
 
 * average the last 3 us of each held code
 meas tran sink_c0 avg isink from=17u to=20u

@@ -1,0 +1,270 @@
+#!/usr/bin/env python3
+"""Datasheet curves."""
+import argparse
+import math
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import idac_inl  # noqa: E402
+
+COMPARATORS = ("up", "sp", "sn", "un")
+CORNER_ORDER = ("tt", "ss_cold", "ff_hot")
+NOMINAL_MV = {"up": 8.0, "sp": 2.5, "sn": -2.5, "un": -8.0}
+SINK_SWEEP_US = (154.0, 184.0)
+SOURCE_SWEEP_US = (364.0, 394.0)
+FIGURE_SIZE = (6.4, 4.0)
+
+
+class InputError(Exception):
+    pass
+
+
+def read_columns(path, count):
+    """Return count columns of floats from a file that ngspice's wrdata wrote, as (time, value) pairs."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise InputError(f"cannot read {path}: {error.strerror}")
+    if not lines:
+        raise InputError(f"{path} is empty")
+    columns = [[] for _ in range(count + 1)]
+    for number, fields in enumerate(lines, 1):
+        if len(fields) != 2 * count:
+            raise InputError(f"{path}:{number}: {len(fields)} fields, expected {2 * count}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise InputError(f"{path}:{number}: a field is not a number")
+        if not all(math.isfinite(value) for value in values):
+            raise InputError(f"{path}:{number}: a field is not finite")
+        columns[0].append(values[0])
+        for index in range(count):
+            columns[index + 1].append(values[2 * index + 1])
+    if any(later <= earlier for earlier, later in zip(columns[0], columns[0][1:])):
+        raise InputError(f"{path}: time does not rise")
+    return columns
+
+
+def trip_points(folder):
+    """Return {corner: {comparator: [trip point in mV]}} from the quantizer runs with mismatch.
+
+    Each run folder CORNER_sample_N holds a run.log with the lines 'err_up_mv = X' and so on.
+    """
+    try:
+        runs = sorted(name for name in os.listdir(folder) if "_sample_" in name)
+    except OSError as error:
+        raise InputError(f"cannot read {folder}: {error.strerror}")
+    if not runs:
+        raise InputError(f"{folder} holds no sample runs")
+    points = {}
+    for run in runs:
+        corner = run.rpartition("_sample_")[0]
+        path = os.path.join(folder, run, "run.log")
+        try:
+            with open(path, errors="replace") as handle:
+                lines = handle.read().splitlines()
+        except OSError as error:
+            raise InputError(f"cannot read {path}: {error.strerror}")
+        for comparator in COMPARATORS:
+            prefix = f"err_{comparator}_mv = "
+            found = [line[len(prefix):] for line in lines if line.startswith(prefix)]
+            if len(found) != 1:
+                raise InputError(f"{path}: {len(found)} lines of err_{comparator}_mv, expected one")
+            try:
+                error = float(found[0])
+            except ValueError:
+                error = math.nan
+            if not math.isfinite(error):
+                raise InputError(f"{path}: err_{comparator}_mv is '{found[0]}'")
+            points.setdefault(corner, {}).setdefault(comparator, []).append(NOMINAL_MV[comparator] + error)
+    return points
+
+
+def read_bursts(path):
+    """Return {injected error: [(burst, count, trim)]} from the calibration record.
+
+    Each line holds 'INJECTED BURST COUNT TRIM'; lines starting with '*' are comments.
+    """
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip() and not line.startswith("*")]
+    except OSError as error:
+        raise InputError(f"cannot read {path}: {error.strerror}")
+    records = {}
+    for number, fields in enumerate(lines, 1):
+        if len(fields) != 4:
+            raise InputError(f"{path}:{number}: expected 'injected burst count trim'")
+        try:
+            injected = float(fields[0])
+            burst, count, trim = (int(field) for field in fields[1:])
+        except ValueError:
+            raise InputError(f"{path}:{number}: a field is not a number")
+        records.setdefault(injected, []).append((burst, count, trim))
+    if not records:
+        raise InputError(f"{path} holds no burst")
+    return records
+
+
+def sweep(columns, window_us):
+    """Return (volts, amperes) of the compliance sweep inside window_us."""
+    start, stop = (edge * 1e-6 for edge in window_us)
+    selected = [(volts, amperes) for time, volts, amperes in zip(*columns) if start <= time <= stop]
+    if len(selected) < 10:
+        raise InputError(f"fewer than 10 points between {window_us[0]} and {window_us[1]} us")
+    return [pair[0] for pair in selected], [pair[1] for pair in selected]
+
+
+def stamp(figure, source):
+    figure.subplots_adjust(bottom=0.18)
+    figure.text(0.01, 0.01, f"generated by scripts/datasheet_plots.py from {source}", fontsize=6, color="grey")
+
+
+def plot_proof_pulse(folder, out):
+    path = os.path.join(folder, "channel_wave.txt")
+    time, v_cap, v_elec, push, pull, strobe = read_columns(path, 5)
+    time_us = [value * 1e6 for value in time]
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=FIGURE_SIZE,
+                                         gridspec_kw={"height_ratios": [3, 1]})
+    top.plot(time_us, [value * 1e3 for value in v_elec], lw=0.6, label="ELEC - V_MID")
+    top.plot(time_us, [value * 1e3 for value in v_cap], lw=1.0, label="across 100 nF")
+    top.set_ylim(-30, 30)
+    top.set_ylabel("mV")
+    top.legend(fontsize=7, loc="upper right")
+    top.set_title("Proof pulse, transistors at tt (channel bench)", fontsize=9)
+    for offset, (name, trace) in enumerate((("PULL", pull), ("PUSH", push), ("STROBE", strobe))):
+        high = max(trace) or 1.0
+        bottom.plot(time_us, [offset * 1.5 + value / high for value in trace], lw=0.6, label=name)
+    bottom.set_yticks([0.5, 2.0, 3.5], ["PULL", "PUSH", "STROBE"], fontsize=7)
+    bottom.set_xlabel("time (us)")
+    stamp(figure, folder)
+    figure.savefig(out, dpi=110)
+    plt.close(figure)
+
+
+def plot_idac(folder, transfer_out, compliance_out):
+    currents = idac_inl.read_currents(os.path.join(folder, "idac_currents.txt"))
+    figure, (left, right) = plt.subplots(1, 2, figsize=FIGURE_SIZE)
+    for array in idac_inl.ARRAYS:
+        weights = idac_inl.bit_currents(currents[array])
+        codes = range(idac_inl.FULL_SCALE + 1)
+        output = [sum(weight for bit, weight in enumerate(weights) if code >> bit & 1) for code in codes]
+        left.plot(codes, [value * 1e3 for value in output], label=array)
+        right.plot(codes, idac_inl.inl_curve(currents[array]), lw=0.8, label=array)
+    left.set_xlabel("code")
+    left.set_ylabel("output above code 0 (mA)")
+    right.set_xlabel("code")
+    right.set_ylabel("endpoint INL (LSB)")
+    right.axhline(1.5, color="red", lw=0.6)
+    right.axhline(-1.5, color="red", lw=0.6)
+    left.legend(fontsize=7)
+    figure.suptitle("IDAC transfer and INL, transistors at tt, 1.65 V (idac bench)", fontsize=9)
+    figure.tight_layout()
+    stamp(figure, folder)
+    figure.savefig(transfer_out, dpi=110)
+    plt.close(figure)
+
+    columns = read_columns(os.path.join(folder, "idac_wave.txt"), 2)
+    figure, axes = plt.subplots(figsize=FIGURE_SIZE)
+    for array, window, sign in (("sink", SINK_SWEEP_US, 1), ("source", SOURCE_SWEEP_US, -1)):
+        volts, amperes = sweep(columns, window)
+        hold = currents[array]["c255"]
+        axes.plot(volts, [100 * (sign * value - hold) / hold for value in amperes], label=array)
+    axes.axhline(2, color="red", lw=0.6)
+    axes.axhline(-2, color="red", lw=0.6)
+    axes.set_xlabel("ELEC (V)")
+    axes.set_ylabel("code 255 output against 1.65 V (%)")
+    axes.set_title("IDAC compliance at code 255, transistors at tt (idac bench)", fontsize=9)
+    axes.legend(fontsize=7)
+    stamp(figure, folder)
+    figure.savefig(compliance_out, dpi=110)
+    plt.close(figure)
+
+
+def plot_trip_points(folders, out):
+    points = {}
+    for folder in folders:
+        for corner, found in trip_points(folder).items():
+            for comparator, values in found.items():
+                points.setdefault(corner, {}).setdefault(comparator, []).extend(values)
+    corners = sorted(points, key=lambda corner: (CORNER_ORDER.index(corner) if corner in CORNER_ORDER else 99, corner))
+    figure, panels = plt.subplots(1, len(COMPARATORS), figsize=FIGURE_SIZE, sharey=False)
+    for axes, comparator in zip(panels, COMPARATORS):
+        nominal = NOMINAL_MV[comparator]
+        axes.axhspan(nominal - 2, nominal + 2, color="grey", alpha=0.12)
+        axes.axhline(nominal, color="grey", lw=0.6)
+        for index, corner in enumerate(corners):
+            values = points[corner].get(comparator, [])
+            axes.plot([index] * len(values), values, ".", ms=4, color=f"C{index}")
+        axes.set_xticks(range(len(corners)), corners, fontsize=6, rotation=45)
+        axes.set_xlim(-0.6, len(corners) - 0.4)
+        axes.set_ylim(nominal - 2.5, nominal + 2.5)
+        axes.set_title(comparator.upper(), fontsize=8)
+        axes.tick_params(axis="y", labelsize=7)
+    panels[0].set_ylabel("trip point, ELEC - V_MID (mV)")
+    figure.suptitle("Trip points with mismatch, schematic (quantizer bench); grey: nominal +-2 mV", fontsize=9)
+    figure.tight_layout()
+    stamp(figure, " ".join(folders))
+    figure.savefig(out, dpi=110)
+    plt.close(figure)
+
+
+def plot_calibration(folder, out):
+    records = read_bursts(os.path.join(folder, "calibration_bursts.txt"))
+    figure, (left, right) = plt.subplots(1, 2, figsize=FIGURE_SIZE)
+    for injected in sorted(records, reverse=True):
+        bursts = records[injected]
+        numbers = [burst for burst, _, _ in bursts]
+        label = f"{injected * 100:+.0f} % injected"
+        left.plot(numbers, [count for _, count, _ in bursts], "o-", label=label)
+        right.plot(numbers, [trim for _, _, trim in bursts], "o-", label=label)
+    left.set_xlabel("burst")
+    left.set_ylabel("signed balancing count (clocks)")
+    right.set_xlabel("burst")
+    right.set_ylabel("TRIM after the burst (LSB)")
+    for axes in (left, right):
+        axes.xaxis.get_major_locator().set_params(integer=True)
+    left.legend(fontsize=7)
+    figure.suptitle("Start-up calibration at code 100, model at tt (calibration bench)", fontsize=9)
+    figure.tight_layout()
+    stamp(figure, folder)
+    figure.savefig(out, dpi=110)
+    plt.close(figure)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--channel", required=True, help="run folder of a channel run")
+    parser.add_argument("--idac", required=True, help="run folder of an idac run")
+    parser.add_argument("--quantizer", required=True, nargs="+", help="folders of the quantizer's sample runs")
+    parser.add_argument("--calibration", required=True, help="run folder of a calibration run")
+    parser.add_argument("--out", default="doc")
+    args = parser.parse_args(argv[1:])
+
+    steps = (
+        ("proof_pulse.png", lambda: plot_proof_pulse(args.channel, os.path.join(args.out, "proof_pulse.png"))),
+        ("idac_transfer.png and idac_compliance.png",
+         lambda: plot_idac(args.idac, os.path.join(args.out, "idac_transfer.png"),
+                           os.path.join(args.out, "idac_compliance.png"))),
+        ("trip_points.png", lambda: plot_trip_points(args.quantizer, os.path.join(args.out, "trip_points.png"))),
+        ("calibration.png", lambda: plot_calibration(args.calibration,
+                                                     os.path.join(args.out, "calibration.png"))),
+    )
+    for name, step in steps:
+        print(f"datasheet_plots: writing {name}")
+        try:
+            step()
+        except (InputError, idac_inl.InputError) as error:
+            print(f"datasheet_plots: {error}", file=sys.stderr)
+            return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
