@@ -11,7 +11,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/ms_ctrl.sv rtl/ms_ctrl_cosim.sv
 
-.PHONY: all netlists cosim layout proof test check signoff crossings clean
+.PHONY: all netlists cosim layout proof test check signoff crossings model-records model-calibration model-residual model-linearity controller flow clean
 
 all: netlists cosim layout proof
 
@@ -74,6 +74,24 @@ crossings: netlists cosim
 	       || echo "crossings: {} at $$corner did not finish, see $(BUILD)/crossings/{}.$$corner.log"; \
 	   done'
 	@grep -h "^row" $(BUILD)/crossings/*.log
+
+# Long records on the channel model, outside CI, from the parameters of a calibration run at tt.
+MODEL_PARAMS ?= $(BUILD)/signoff/model_cal/spec/calibration/tt/model_params.txt
+
+$(BUILD)/signoff/model_cal/spec/calibration/tt/model_params.txt: | netlists
+	signoff sim signoff/maystim.toml calibration --corner tt --samples 0 --out $(BUILD)/signoff/model_cal
+
+model-records: model-calibration model-residual model-linearity
+
+model-calibration model-residual model-linearity: model-%: $(MODEL_PARAMS)
+	$(PYTHON) scripts/model_records.py $* $(MODEL_PARAMS) $(BUILD)/model
+
+# The controller's bench around the model, and its OpenROAD flow with timing at the slow and fast corners
+controller:
+	$(PYTHON) scripts/controller_bench.py --work $(BUILD)/controller
+
+flow:
+	$(PYTHON) flow/run_flow.py --work $(BUILD)/flow
 
 clean:
 	rm -rf $(BUILD)
