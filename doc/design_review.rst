@@ -126,8 +126,11 @@ its netlists, benches, controller and logs and by short runs. Findings C1 to C14
      - ms_comp is a double-tail comparator. The preamplifier and a second diode-loaded stage feed an
        integrating stage with a limited tail, which sets the offset, and a separately clocked
        cross-coupled latch regenerates to the rails in a few ns. Each output drives a kit sg13g2_buf_1 and
-       10 fF of wire in the channel and in the quantizer bench.
-     - residual_corners and residual_swap at every corner (figures in the README)
+       10 fF of wire in the channel and in the quantizer bench. The quantizer bench squares its own
+       strobe on VDDH and pauses once a clock, after the strobe through ms_ls and a second pause left
+       ss_cold and tt mismatch samples stopped (doc/design-notes.md).
+     - residual_corners and residual_swap at every corner (figures in doc/characteristics.md); all 60
+       mismatch runs of the quantizer bench finish
    * - C2
      - A channel run at tt took 1073 s of a shared core (1864 s in this project's own profile: 28,688
        accepted points, 153,594 Newton iterations), and CI took 57.5 minutes on 8 cores.
@@ -283,7 +286,10 @@ TRIM is unchanged.
    * - C14
      - No schematic held a wire, so a reviewer checked the netlists instead.
      - minor for rows, blocks review
-     - ms_comp, ms_ladder (with ms_mux4), ms_quantizer, ms_ls and ms_baldac are drawn by topology with
-       wires. ms_idac and ms_bias are still grids of labelled devices.
+     - Every leaf (ms_comp, ms_ladder with ms_mux4, ms_quantizer, ms_ls, ms_baldac, ms_idac and ms_bias)
+       is drawn by topology with wires. Each pin keeps one name from the channel to the leaf, most
+       significant bit first.
      - the quantizer's LVS holds the drawn cells against these schematics; the redrawn ladder and
-       quantizer were compared with the previous netlists by netgen
+       quantizer were compared with the previous netlists by netgen, ms_idac and ms_bias line by line;
+       tests/test_cosim_map.py checks that the front end's pins keep their names and bit order; every
+       bench at tt gave the same figures before and after the rename

@@ -54,8 +54,10 @@ xwire_un un 0 cparasitic C=10f
 
 * With looser step control (trtol above 1, or reltol 1e-3) runs stopped with a time step too small at a
 * strobe edge, after the PSP model returned NaN inside a Newton step. A trtol of 1 avoids it.
+* Cap the step at 20 ns. Long steps across the idle half-cycle ended on a strobe edge that Newton could
+* not reach, and an ss_cold sample then crawled and stopped before its sixth strobe.
 .options trtol=1
-.tran 50n 60u
+.tran 50n 60u 0 20n
 
 .control
 save v(up) v(sp) v(sn) v(un) v(elec) v(vmid) v(vddl)

@@ -11,46 +11,43 @@ Hybrid Preventive-Detective Dynamic-Precision Charge Balancing" (IEEE Access, 20
 to II.D.
 
 The front end runs on sg13_hv devices at 3.3 V and the controller on sg13g2_stdcell logic at 1.2 V.
-
-```
- CLK RST_N config (1.2 V)                             VDDH 3.3 V   IBIAS 10 uA   VMID 1.65 V
-        |                                                               |            |
- +------v--------------+  D[7:0] EN_C EN_A   +--------+  +--------------v--+          |
- | ms_ctrl (SV, 1.2 V) |--B[3:0] PUSH PULL-->| ms_ls  |->| ms_idac  (8 bit) |--+      |
- | pulse sequencer     |--STROBE------------>| x21    |->| ms_baldac(4 bit) |--+ ELEC |
- | detective loop      |  SS[1:0] US[1:0] -->|        |->| ms_quantizer     |<-+------+-- 1 kOhm -- 100 nF -- VMID
- | calibration         |<--UP SP SN UN (1.2 V, held)----| ms_ladder + 4 x ms_comp        (bench load)
- +---------------------+                     +--------+  +-- ms_bias (IBIAS to every reference)
-```
+[doc/datasheet.md](doc/datasheet.md) is the user guide: block diagram, ports, operating conditions,
+timing, calibration, the model, and the curves.
 
 ## Results
 
-Figures marked schematic come from the xschem netlists with estimated wire loads, simulated in ngspice 45
-through `signoff`. Figures marked extracted come from the drawn quantizer, extracted by Magic with
-capacitance only. The real-number model does not exist yet, so no figure comes from the model. Each row
-names the run that made it, and signoff/pending lists every row that is not met or not built, with its
-reason.
+Every row of the specification and every project row is listed below with the bench that measures it.
+The figures stand once, in [doc/characteristics.md](doc/characteristics.md), which
+scripts/datasheet_table.py generates from the values of one `signoff run` and which names, for each row,
+whether its figures come from the schematic, the extracted quantizer or the model. signoff/pending lists
+every item that is not met or not built, with its reason.
 
-| row | limit | figure | source and run |
+| row | limit | bench, netlist | corners |
 |---|---|---|---|
-| residual_typical | at most 5 mV | 1.79 mV at tt (start 10.11 mV, 52 pull clocks); 3.15 mV at ss_cold; a reference run at reltol 1e-4 with ngspice's own step control gave 2.72 mV on the previous comparator netlist, against 2.48 mV with the decks' tolerances (pending) | schematic, `signoff sim signoff/maystim.toml channel --corner C --samples 0` |
-| residual_corners | at most 5 mV, every corner, 5 samples | tt 1.40 to 3.12 mV and ff_hot 1.79 to 3.16 mV (CI rehearsal before the node shunt); ss_cold samples 1.46 to 2.81 mV with the node shunt | schematic, the stopped CI rehearsal and `signoff sim signoff/maystim.toml channel --corner ss_cold --samples 5` |
-| residual_swap (project row) | at most 5 mV, every corner | 1.95 mV at tt (start -9.55 mV, 48 push clocks), 1.94 mV at ss_cold, 1.67 mV at ff_hot | schematic, `signoff sim signoff/maystim.toml channel_swap --corner C --samples 0` |
-| start_proof, start_swap, pull_clocks_proof, push_clocks_swap (project rows) | 5 to 15 mV, -15 to -5 mV, at least 10 clocks | tt samples 9.65 to 12.07 mV and 44 to 64 pull clocks; ff_hot samples 8.66 to 11.43 mV and 36 to 60 pull clocks | schematic, CI rehearsal of this state |
-| threshold_error_up, sp, sn, un | within +-2 mV, mean +- 3 sigma of 20 samples | tt -1.72 to +1.60 mV, ff_hot -1.87 to +1.83 mV; at ss_cold some samples stop with a time step too small during the search (sample 11 with the buffered strobe), so the four rows stand in signoff/pending | schematic, `signoff sim signoff/maystim.toml quantizer --corner C` |
-| threshold stretch rows | within +-1.2 mV | missed at tt and ff_hot (worst -1.87 mV); stretch rows gate nothing | same runs |
-| threshold_error_drawn (quantizer configuration) | within +-2 mV, each comparator | -0.118 to +0.033 mV at tt, ss_cold and ff_hot; signoff does not yet measure the row, because the bench strobes through ms_ls, which has no layout (pending) | extracted, `signoff sim signoff/quantizer.toml quantizer --corner C` |
-| quantizer DRC and LVS | zero errors, match | 0 errors; 260 devices and 139 nets match | extracted layout, `signoff run signoff/quantizer.toml` |
-| idac_inl | within +-1.5 LSB, 10 samples | worst -0.90 LSB (tt), -0.83 (ss_cold), -0.84 (ff_hot), code 128 measured alone | schematic, `signoff sim signoff/maystim.toml idac --corner C` |
-| idac_compliance | at most 2 %, 0 and 85 C | worst 0.153 % (ss_cold, 0 C) | same runs |
-| idac_full_scale, idac_gain_ratio (project rows) | 0.969 to 1.071 mA; +-2 % at mean +- 3 sigma | 1.019 to 1.021 mA; -1.53 to +1.68 % | same runs |
-| baldac_push_full, baldac_pull_full (project rows) | 15.2 to 16.8 uA, mean +- 3 sigma of 10 samples | push 15.73 to 16.48 uA, pull 15.74 to 16.34 uA over the three corners | schematic, `signoff sim signoff/maystim.toml baldac --corner C` |
-| rest_current | at most 120 uA at tt | 63.9 uA at SAFE_SEL = UNSAFE_SEL = 11 and BAL_CODE = 15, IBIAS included | schematic, `signoff sim signoff/maystim.toml rest --corner tt` |
-| ladder_loop_stability | at least 45 deg | 84.7 deg at tt | schematic, `signoff sim signoff/maystim.toml ladder_loop --corner tt` |
-| ls_delay, ls_skew, ls_static, ls_powerup (project rows) | 50 ns, 20 ns, 0.1 uA, 0.3 V | worst 2.46 ns delay (ss_cold), 0.61 ns skew, 0.31 nA static (ff_hot), 74 mV at power-up over ramps of 10 ns to 10 us | schematic, `signoff sim signoff/maystim.toml ls --corner C` |
-| trim_after_calibration, model_agreement, controller_*, flow_* | | not built yet (pending) | |
+| residual_typical | at most 5 mV | channel, schematic | tt (ss_cold and ff_hot also run) |
+| residual_corners | at most 5 mV | channel, schematic, 5 samples | tt, ss_cold, ff_hot |
+| threshold_error_up, sp, sn, un | within +-2 mV, mean +- 3 sigma of 20 samples | quantizer, schematic with estimated wire loads | tt, ss_cold, ff_hot |
+| threshold stretch rows | within +-1.2 mV | the same runs; stretch rows gate nothing | tt, ss_cold, ff_hot |
+| threshold_error_drawn (quantizer configuration) | within +-2 mV, each comparator | quantizer, extracted layout | tt, ss_cold, ff_hot |
+| idac_inl | within +-1.5 LSB, 10 samples | idac, schematic, code 128 measured alone | tt, ss_cold, ff_hot |
+| idac_compliance | at most 2 % from 0.9 to 2.2 V | idac, schematic, 0 and 85 C | tt, ss_cold, ff_hot |
+| rest_current | at most 120 uA | rest, schematic, SAFE_SEL = UNSAFE_SEL = 11, BAL_CODE = 15 | tt |
+| ladder_loop_stability | at least 45 deg | ladder_loop, schematic | tt, ss_cold, ff_hot |
+| trim_after_calibration | within +-1 LSB at +4 % and -4 % | calibration (command), model with block parameters from the schematic | tt, ss_cold, ff_hot |
+| model_agreement | at most 1 mV | agreement (command), model against the schematic channel | tt |
+| controller_bench, controller_reset | no failed check, no unknown output | controller (command), Icarus around the model | none bears on it |
+| flow_drc, flow_setup, flow_hold | no violation, no negative slack | flow (command), ORFS on ihp-sg13g2, slow and fast Liberty with a 5 % derate | none bears on it |
+| residual_swap (project row) | at most 5 mV | channel_swap, schematic | tt, ss_cold, ff_hot |
+| start_proof, start_swap (project rows) | 5 to 15 mV, -15 to -5 mV | channel and channel_swap | tt, ss_cold, ff_hot |
+| pull_clocks_proof, push_clocks_swap (project rows) | at least 10 clocks | channel and channel_swap | tt, ss_cold, ff_hot |
+| idac_gain_ratio, idac_full_scale (project rows) | +-2 % at mean +- 3 sigma; 0.969 to 1.071 mA | idac, schematic, 10 samples | tt, ss_cold, ff_hot |
+| baldac_push_full, baldac_pull_full (project rows) | 15.2 to 16.8 uA, mean +- 3 sigma of 10 samples | baldac, schematic | tt, ss_cold, ff_hot |
+| ls_static, ls_delay, ls_delay_fall, ls_skew, ls_powerup (project rows) | 0.1 uA, 50 ns, 50 ns, 20 ns, 0.3 V | ls, schematic | tt, ss_cold, ff_hot |
 
-The controller's 18 Icarus cases pass under `make test`.
+Planted faults, each applied to a copy by signoff: idac_cascode_bias (caught by idac_compliance),
+idac_source_bit3_width (trim_after_calibration), ctrl_trim_truncated (controller_bench) and, in the
+quantizer configuration, layout_swapped_taps (LVS). The crossings of the ranges, run once outside CI, are
+in [doc/crossings.md](doc/crossings.md).
 
 ## Layout
 
@@ -77,17 +74,20 @@ The picture is generated from the GDS by layout/finish.py.
 | xschem/ | leaf schematics and symbols (ms_bias, ms_idac, ms_baldac, ms_ladder, ms_mux4, ms_comp, ms_quantizer, ms_ls) |
 | netlist/ | ms_frontend.spice and ms_channel.spice, the hand-written levels above the leaves |
 | rtl/ | ms_ctrl.sv and its d_cosim wrapper ms_ctrl_cosim.sv |
+| model/ | the real-number model ms_channel_model.sv, its bench for the long records, and the short block decks that give its parameters |
+| flow/ | the controller's ORFS configuration, SDC and run script |
 | layout/ | the quantizer's Magic script and its KLayout finishing step |
-| tb/ | ngspice testbenches, and tb/crossings.toml for the once-only crossing runs |
-| scripts/ | measurements that the benches run after ngspice, and the channel profiler |
+| tb/ | ngspice testbenches, the controller's self-checking Icarus bench, and tb/crossings.toml for the once-only crossing runs |
+| scripts/ | measurements that the benches run after ngspice, the command benches, the channel profiler and the datasheet's generators |
 | signoff/ | maystim.toml (kind models), quantizer.toml (kind analog, the drawn quantizer), the copies of the locked limits, and the pending list |
 | tests/ | tests of the measurements, the controller's Icarus cases, and planted faults |
-| doc/ | design notes, the design-review table and the layout picture |
+| doc/ | datasheet, generated characteristics and plots, design notes, the design-review table and the crossings |
 
 ## Building and checking
 
 You need the tools that the machine provides: ngspice 45 with d_cosim and Icarus (ivlng), xschem,
-Icarus Verilog, Magic, KLayout's Python module, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. You also
+Icarus Verilog, Magic, KLayout's Python module, Yosys, OpenROAD with OpenROAD-flow-scripts under
+`$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. You also
 need `signoff`, the project's sign-off command. It judges what the project builds, and its last line is
 the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending.
@@ -99,8 +99,10 @@ signoff/pending.
 | `make check` | `make test`, then `signoff run` on every configuration in signoff/ |
 | `make layout` | draws ms_quantizer into build/layout/ and renders doc/ms_quantizer_layout.png |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges (tb/crossings.toml), outside CI |
+| `make controller`, `make flow` | the controller's bench around the model, and its OpenROAD flow, outside signoff |
+| `make model-records` | calibration from every code, residual against starting residue and linearity on the model, outside CI |
 
-`.ci/run` installs pytest, builds everything from source and calls `make check`. It prints its wall time
+`.ci/run` installs pytest and matplotlib, builds everything from source and calls `make check`. It prints its wall time
 and the CPU time of every process it waited for.
 
 While you design, run one bench at one corner, for example

@@ -79,13 +79,26 @@ integrating stage whose tail is limited, which keeps the offset budget, and a cr
 own clocked PMOS tail regenerates to the rails in a few ns. In the tt channel run a decision's clock fell
 from 288 to about 100 accepted points with the step control of the channel deck.
 
-**Open: quantizer runs at ss_cold stop at node vmid.** With the double-tail comparator, 5 of the 20
-ss_cold mismatch samples of the quantizer bench stopped with a time step too small at node vmid (for
-example 17.58 us into sample 11), so those samples print no threshold figure. A 1 TOhm node shunt, which
-cured the channel deck's operating point at ss_cold, made sample 11 stop earlier (10.5 us, node us0b).
-A kit buffer ahead of the bench's strobe shifter, as the controller's output cell drives it in the
-channel, let samples 14 and 16 finish, but sample 11 still stops at 26.5 us (node ipq) after three of its
-four trip points. The four threshold rows stand in signoff/pending with this reason.
+**Quantizer runs at ss_cold stopped at node vmid.** With the double-tail comparator, 5 of the 20
+ss_cold mismatch samples of the quantizer bench stopped with a time step of 6e-20 s (nodes vmid, up, ipq
+and the strobe shifter's xls.xb), so those samples printed no threshold figure. A 1 TOhm node shunt made
+sample 11 stop earlier, and a kit buffer ahead of the bench's strobe shifter only moved the stops. Rerun
+by hand, sample 18 stopped at 14.485 us, 15 ns before a strobe edge. A 1 GOhm shunt let it pass that
+point but moved two trip points by 0.10 and 0.16 mV, so it was dropped, and a gmin of 1e-10 was not kept
+either, because it changes the circuit rather than the bench. The stops followed the strobe path: the
+bench strobed through ms_ls, whose cross-coupled nodes carry no static current and sat in the Newton
+step that failed in one of the logs. The bench now squares its own strobe from a sine on VDDH with three
+inverters in the deck, which the drawn configuration also needs, because it holds the quantizer alone.
+All 20 ss_cold samples then finished (`signoff sim signoff/maystim.toml quantizer --corner ss_cold`),
+and the four rows were met there, but tt sample 2 stopped on its first strobe with too many iterations
+without convergence, just after resuming from the pause at 0.45 us. A straight transient through the same
+strobe converged in 417 time points. The search now pauses once a clock, at 0.98 us. With that, ss_cold sample 12
+crawled from 5 us on and stopped before its sixth strobe, after long steps across the idle half-cycle had
+ended on a strobe edge. A maximum step of 20 ns let it finish in about 4 minutes of CPU, faster than the
+other samples had run without it, and on eight samples that had stopped at one time or another (ss_cold
+11, 12, 14, 16, 18 and 19, tt 2 and 7) it gave the same trip points as the runs without the cap to 1 uV. ms_ls still strobes the comparators in the channel and rest
+benches, and the ls bench holds its delay and edges. Every run also prints "Too many iterations without
+convergence" once, when the first `stop` interrupts the transient, and goes on.
 
 ## Level shifter
 
@@ -195,6 +208,18 @@ strobe. The controller now strobes only on sample clocks, as the detective loop 
 last sample between pulses. The rest bench still strobes on every clock, so rest_current is taken with
 the comparators clocking.
 
+**Latch gates that OpenSTA did not time.** STROBE was first gated by a latch and an AND gate written in
+the RTL. OpenSTA adds clock-gating checks only where a gated clock reaches a register's clock pin, and
+STROBE leaves the block, so the gate was never checked. Explicit data checks on the gate came out one
+period wrong (a launch at 1000 ns against the falling edge at 500 ns), and a latch fed straight from the
+rising-edge register reported 0.000 ns of slack by borrowing time. STROBE now comes from the kit's
+clock-gating cell sg13g2_lgcp_1 on the inverted clock, whose Liberty checks time the enable. Icarus
+compiles a stand-in with the cell's function, because the kit's Verilog file does not compile there as a
+whole, and tests/test_ctrl_kit_gate.py runs five controller cases on the kit's own model of the cell.
+
+**The clock-gating cell at power-up.** Its latch is unknown until the clock's first high phase, so
+STROBE was unknown during reset. STROBE is now also gated by RST_N.
+
 ## Channel simulation
 
 **Run time of the channel deck.** ngspice sets trtol to 1 for every circuit with an XSPICE device, and
@@ -240,6 +265,14 @@ the start by 0.39 mV, against the 0.05 mV allowed for a tolerance, so the choice
 in signoff/pending. The earlier move of 0.02 mV from reltol alone points at the truncation tolerance
 around the IDAC's edges.
 
+**Open: the order of the netlist moves the residual.** With the same devices on the same nets, listing
+the front end's 21 shifter instances from the most significant bit down moved the tt channel residual
+from 2.092 to 2.354 mV and the start from 9.757 to 9.946 mV (`signoff sim signoff/maystim.toml channel
+--corner tt --samples 0`, schematic). Only the order of the equations changed, so at reltol 1e-3 the
+channel deck reproduces to about 0.3 mV, the same size as the tolerance item above. The shifter lines keep
+their old order, so the renamed pins reproduce the residual of 1.785 mV exactly, and the item stays open
+with channel_tolerance.
+
 **Double clocking through the input bridge.** The channel's adc_bridge first had separate low and high
 thresholds (0.45 and 0.63 V). An input between them reads as unknown, and Icarus takes both 0 to X and
 X to 1 as rising edges. At ss_cold the slower kit buffer left a time point in that band on most clock
@@ -250,3 +283,77 @@ of 50. The same band turned comparator decisions into unknowns. The bridge now h
 **The print step capped the time step.** The first channel deck asked for `.tran 10n`, and ngspice then
 holds every step under 10 ns, which gave about 120 time points a clock even during the pulse. The decks
 now ask for a 200 ns print step and let the truncation error set the step near edges.
+
+## Pin names
+
+Bit i of a bus NAME[n:0] is the node NAME_i at every level, in subcircuit ports, instances, benches and
+layout labels alike, and every list runs from the most significant bit down, because brackets belong to
+the XSPICE vectors of the co-simulation. A copy of a pin keeps the pin's name with one suffix for what made
+it, _H for the 3.3 V output of its level shifter and _HB for that output's complement, _l for the 1.2 V
+output of the controller's kit buffer, while the prefixes d_, q_ and a_ mark the co-simulation's digital
+nodes and bridge outputs.
+
+## Channel model
+
+model/ms_channel_model.sv holds the controller itself (`controller`) and replaces the front end by its
+equations. Each IDAC array is the sum of its eight bit currents, and the source is scaled by the injected
+anodic error. Each balancing direction has its own current at each of the 16 codes. The four trip points
+are the nominal taps of the selects plus the threshold error that the quantizer bench measured on each
+comparator. The 100 nF integrates exactly between current changes, ELEC adds the current through 1 kOhm,
+and each comparator decides at the strobe's rise and holds until the next strobe. Every control crosses
+its level shifter with the delay that the idac run measures. The time that an IDAC array loses against
+its settled current in a 50 us phase at code 100 is settled as charge when the phase ends. At tt that is
+-21.8 ns for the sink and -36.2 ns for the source, so both deliver a little extra charge at turn-on.
+
+The calibration and agreement benches simulate the blocks at their corner on transistors
+(model/idac_steps.sp, model/baldac_codes.sp and tb/quantizer.sp), and scripts/model_params.py turns what
+those decks print into the model's parameter file. The calibration record of each run is
+calibration_bursts.txt in its run folder.
+
+| figure | result | run |
+|---|---|---|
+| trim_error_lsb at tt | -0.072 LSB (+4 %, TRIM -4 after 2 bursts), -0.071 LSB (-4 %, TRIM +4 after 2 bursts) | model with schematic block parameters, `signoff sim signoff/maystim.toml calibration --corner tt --samples 0 --out build/signoff/model_cal` |
+| trim_error_lsb at ss_cold | +0.107 LSB (+4 %, 2 bursts), +0.108 LSB (-4 %, 3 bursts) | same, `--corner ss_cold` |
+| trim_error_lsb at ff_hot | -0.167 LSB (+4 %, 2 bursts), -0.166 LSB (-4 %, 2 bursts) | same, `--corner ff_hot` |
+| trim_error_lsb with the planted fault idac_source_bit3_width at tt | -0.072 LSB (+4 %), +7.60 LSB (-4 %, FAULT after 8 bursts, TRIM hopping between -3, +3 and +4) | same command at tt, on a copy of the committed tree with the patch's edit applied |
+| residual_diff_mv at tt | 0.389 mV (model 2.481 mV from a start of 10.191 mV, transistors 2.092 mV from 9.757 mV, 48 pull clocks each); 0.70 mV before the pins were renamed, from the logs of a run that stopped in the bench's parser | model with schematic block parameters against the schematic channel, `signoff sim signoff/maystim.toml agreement --corner tt --samples 0 --out build/signoff/model_agree` |
+
+A calibration run took 346 s of CPU at tt (idac 90 s, baldac 84 s, quantizer 172 s, the model under a
+second) and 267 s at ff_hot (61, 71 and 135 s). At ss_cold, on a shared machine, the quantizer search
+alone took 351 s of wall time. The aim of about 5 minutes is met at ff_hot only. The quantizer search is
+the project's own bench at its 0.03 mV resolution, already about five strobes a comparator, and a
+baldac deck with a 0.25 us maximum step saved 7 % of its time and moved the currents by up to 0.11 %, so
+it was not kept. An agreement run adds the channel deck, 556 s of CPU at tt.
+
+The records below come from the model with the tt parameters of the calibration run above. They were made
+by `python3 scripts/model_records.py RECORD build/signoff/model_cal/spec/calibration/tt/model_params.txt
+build/model`, which is what `make model-calibration`, `make model-residual` and `make model-linearity` run.
+
+| record | result |
+|---|---|
+| calibration at codes 10 to 250, +-4 % injected, pulse 20 | within 1 LSB from code 10 to 246 (-0.92 to +0.78 LSB). With -4 % at codes 246 to 250 the trimmed code would have to pass 255, so it saturates, calibration ends in FAULT after 8 bursts, and the error reaches -1.92 to -4.93 LSB at codes 247 to 250. |
+| residual 150 clocks after the first sample against the starting residue, -30 to +30 mV | within 5 mV for starts from -26 to +26 mV; -4.89 mV at -26 mV and +4.96 mV at +26 mV |
+| linearity of the model's arrays | sink endpoint INL +0.032 LSB and DNL -0.063 LSB, source INL -0.002 LSB and DNL -0.004 LSB, without mismatch |
+
+**A repeating PWL in a copied deck.** The first idac deck for the model kept the `r=0` of the idac bench's
+bit sources, whose waveform repeats for the source array there. With the new timing the LSB bits came
+back on during the source's code-100 phase, which then carried 12.7 % more charge, and the first
+calibration at tt ended at TRIM -15. The sources no longer repeat, and the parameter script refuses a
+phase that loses or gains more than 1 us of its settled current.
+
+**Averages across a turn-off edge.** The code-255 windows first ended at the instant all bits turned off,
+and the level shifter's delay still put the falling edge inside them, so code 255 read 0.4 % low. Each
+window now ends 0.1 us before the next step.
+
+**The transistors' start moves with the order of the netlist.** Two agreement runs at tt, before and
+after the pins were renamed, gave transistor starts of 10.107 and 9.757 mV (52 and 48 pull clocks,
+residuals 1.785 and 2.092 mV). The model's block parameters agreed to four digits between the two runs,
+and it gave 10.191 and 2.481 mV both times. The rename changes only the order of the equations, which points
+at the channel deck's integration error at reltol 1e-3, the open item on its tolerances. The
+model's loop also stops 4 uV under the SP trip point of 2.485 mV, so a start a few microvolts lower costs
+it one more 4-clock step of 0.64 mV. The row holds with 0.39 and 0.70 mV, but its margin is set by the
+channel deck's tolerances.
+
+**Pins renamed while the decks were written.** The block decks of the model connect their cells by port
+name (`xdut ms_idac ELEC=elec ...`), and the benches order the ports from the cell's netlist, taking D0,
+D_0_H and the like as one port. A symbol whose pins are renamed or reordered then keeps its wiring.
