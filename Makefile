@@ -55,11 +55,24 @@ test: netlists cosim
 
 check: test signoff
 
+# Run the configurations side by side, because the drawn quantizer's checks are mostly serial and would
+# otherwise follow the channel's runs. Each log is printed whole once its run ends.
 signoff: netlists cosim layout
+	@mkdir -p $(BUILD)/ci
 	@for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config, log in $(BUILD)/ci/$$name.log"; \
+	  { signoff run $$config > $(BUILD)/ci/$$name.log 2>&1; echo $$? > $(BUILD)/ci/$$name.status; } & \
+	done; \
+	wait; \
+	failed=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; \
+	  cat $(BUILD)/ci/$$name.log; \
+	  test "$$(cat $(BUILD)/ci/$$name.status 2>/dev/null)" = 0 || { echo "signoff run $$config failed"; failed=1; }; \
+	done; \
+	exit $$failed
 
 # Each block's shortest bench at the crossings of the ranges, outside CI; doc/crossings.md records them.
 CROSSING_CORNERS := ss_hot_low ff_hot_low ss_cold_rc_low ff_hot_rc_high

@@ -137,7 +137,7 @@ def plot_proof_pulse(folder, out):
     top.set_ylim(-30, 30)
     top.set_ylabel("mV")
     top.legend(fontsize=7, loc="upper right")
-    top.set_title("Proof pulse, transistors at tt (channel bench)", fontsize=9)
+    top.set_title(f"Proof pulse, transistors, schematic (channel bench, {os.path.basename(folder)})", fontsize=9)
     for offset, (name, trace) in enumerate((("PULL", pull), ("PUSH", push), ("STROBE", strobe))):
         high = max(trace) or 1.0
         bottom.plot(time_us, [offset * 1.5 + value / high for value in trace], lw=0.6, label=name)
@@ -164,7 +164,8 @@ def plot_idac(folder, transfer_out, compliance_out):
     right.axhline(1.5, color="red", lw=0.6)
     right.axhline(-1.5, color="red", lw=0.6)
     left.legend(fontsize=7)
-    figure.suptitle("IDAC transfer and INL, transistors at tt, 1.65 V (idac bench)", fontsize=9)
+    figure.suptitle(f"IDAC transfer and INL at 1.65 V, schematic (idac bench, {os.path.basename(folder)})",
+                    fontsize=9)
     figure.tight_layout()
     stamp(figure, folder)
     figure.savefig(transfer_out, dpi=110)
@@ -180,7 +181,7 @@ def plot_idac(folder, transfer_out, compliance_out):
     axes.axhline(-2, color="red", lw=0.6)
     axes.set_xlabel("ELEC (V)")
     axes.set_ylabel("code 255 output against 1.65 V (%)")
-    axes.set_title("IDAC compliance at code 255, transistors at tt (idac bench)", fontsize=9)
+    axes.set_title(f"IDAC compliance at code 255, schematic (idac bench, {os.path.basename(folder)})", fontsize=9)
     axes.legend(fontsize=7)
     stamp(figure, folder)
     figure.savefig(compliance_out, dpi=110)
@@ -231,7 +232,8 @@ def plot_calibration(folder, out):
     for axes in (left, right):
         axes.xaxis.get_major_locator().set_params(integer=True)
     left.legend(fontsize=7)
-    figure.suptitle("Start-up calibration at code 100, model at tt (calibration bench)", fontsize=9)
+    figure.suptitle(f"Start-up calibration at code 100, model (calibration bench, {os.path.basename(folder)})",
+                    fontsize=9)
     figure.tight_layout()
     stamp(figure, folder)
     figure.savefig(out, dpi=110)

@@ -10,6 +10,14 @@ import tomllib
 CORNERS = ("tt", "ss_cold", "ff_hot")
 SOURCES = {"schematic": "schematic", "extracted": "extracted", "configured": "schematic", "model": "model"}
 
+# Command benches print what their own runs made, whatever netlist signoff names
+COMMAND_SOURCES = {
+    "calibration": "model, parameters from schematic block runs",
+    "agreement": "model against the schematic channel",
+    "controller": "logic in Icarus around the model",
+    "flow": "routed controller from ORFS",
+}
+
 
 class InputError(Exception):
     pass
@@ -91,7 +99,8 @@ def table(rows, values, run):
             least, typical, greatest = summary(entries)
             typ = f"{typical:.4g}" if typical is not None else ""
             unit = entries[0][2]
-            source = ", ".join(sorted({entry[3] for entry in entries}))
+            bench = row["figure"].partition(".")[0]
+            source = COMMAND_SOURCES.get(bench) or ", ".join(sorted({entry[3] for entry in entries}))
             figures = f"{least:.4g} | {typ} | {greatest:.4g}"
         else:
             unit = row.get("unit", "")

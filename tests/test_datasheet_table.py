@@ -54,3 +54,9 @@ def test_bad_values_fail(name):
 def test_missing_rows_file_fails():
     with pytest.raises(datasheet_table.InputError):
         datasheet_table.read_rows([CASES / "no_such_rows.toml"])
+
+
+def test_command_bench_names_its_own_source():
+    cells = line_of(build(), "trim_after_calibration")
+    assert cells[8] == "model, parameters from schematic block runs"
+    assert line_of(build(), "idac_inl")[8] == "schematic"

@@ -28,3 +28,11 @@ figure = "flow.setup_slack_ns"
 min = 0
 unit = "ns"
 about = "Setup slack"
+
+[[spec]]
+name = "trim_after_calibration"
+figure = "calibration.trim_error_lsb"
+min = -1
+max = 1
+unit = "LSB"
+about = "Trim error"

@@ -18,7 +18,7 @@ ss_hot_low is the IDAC's least headroom. The idac bench sweeps 0 and 85 C at eve
 
 | bench | figure | ss_hot_low | ff_hot_low | ss_cold_rc_low | ff_hot_rc_high | limit | verdict |
 |---|---|---|---|---|---|---|---|
-| quantizer | threshold error, worst of four | -0.165 to +0.165 mV | -0.045 to +0.045 mV | -0.165 to +0.165 mV | RUN_QFF | +-2 mV | met |
+| quantizer | threshold error, worst of four | -0.165 to +0.165 mV | -0.045 to +0.045 mV | -0.165 to +0.165 mV | -0.165 to +0.135 mV | +-2 mV | met |
 | idac | endpoint INL, worst | -0.39 LSB | -0.46 LSB | -0.41 LSB | -0.49 LSB | +-1.5 LSB | met |
 | idac | compliance at code 255, 0.9 to 2.2 V | 0.153 % | 0.151 % | 0.153 % | 0.151 % | 2 % | met |
 | idac | full scale | 1.019 to 1.021 mA | 1.020 to 1.022 mA | 1.019 to 1.021 mA | 1.020 to 1.022 mA | 0.969 to 1.071 mA | met |
@@ -29,7 +29,10 @@ ss_hot_low is the IDAC's least headroom. The idac bench sweeps 0 and 85 C at eve
 | ls | static current from VDDH | 11.9 pA | 0.23 nA | 0.05 pA | 0.31 nA | 0.1 uA | met |
 | ls | output at power-up | 75 mV | 69 mV | 82 mV | 73 mV | 0.3 V | met |
 | ladder_loop | phase margin | 85.2 deg | 84.3 deg | 84.4 deg | 85.0 deg | 45 deg | met |
-| rest | front-end current at rest, comparators clocking | 64.4 uA | RUN_RFF | RUN_RSS | RUN_RFR | 120 uA | RUN_RV |
+| rest | front-end current at rest, comparators clocking | 64.4 uA | 65.7 uA | 65.6 uA | 65.3 uA | 120 uA | met |
+
+The quantizer runs used the bench before its step was capped at 20 ns, which moved no trip point by more
+than 0.00001 mV on the eight samples compared, (doc/design-notes.md, window quantizer).
 
 No block stopped working or missed a row at a crossing, so no case was added as a row and none is listed
 as open.

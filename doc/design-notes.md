@@ -79,26 +79,27 @@ integrating stage whose tail is limited, which keeps the offset budget, and a cr
 own clocked PMOS tail regenerates to the rails in a few ns. In the tt channel run a decision's clock fell
 from 288 to about 100 accepted points with the step control of the channel deck.
 
-**Quantizer runs at ss_cold stopped at node vmid.** With the double-tail comparator, 5 of the 20
-ss_cold mismatch samples of the quantizer bench stopped with a time step of 6e-20 s (nodes vmid, up, ipq
-and the strobe shifter's xls.xb), so those samples printed no threshold figure. A 1 TOhm node shunt made
-sample 11 stop earlier, and a kit buffer ahead of the bench's strobe shifter only moved the stops. Rerun
-by hand, sample 18 stopped at 14.485 us, 15 ns before a strobe edge. A 1 GOhm shunt let it pass that
-point but moved two trip points by 0.10 and 0.16 mV, so it was dropped, and a gmin of 1e-10 was not kept
+**Quantizer runs at ss_cold stopped at node vmid.** With the double-tail comparator, 5 of the 20 ss_cold
+mismatch samples of the quantizer bench stopped with a time step of 6e-20 s (nodes vmid, up, ipq and the
+strobe shifter's xls.xb), so those samples printed no threshold figure. A 1 TOhm node shunt made sample
+11 stop earlier, and a kit buffer ahead of the bench's strobe shifter only moved the stops. Rerun by
+hand, sample 18 stopped at 14.485 us, 15 ns before a strobe edge. A 1 GOhm shunt let it pass that point
+but moved two trip points by 0.10 and 0.16 mV, so it was dropped, and a gmin of 1e-10 was not kept
 either, because it changes the circuit rather than the bench. The stops followed the strobe path: the
-bench strobed through ms_ls, whose cross-coupled nodes carry no static current and sat in the Newton
-step that failed in one of the logs. The bench now squares its own strobe from a sine on VDDH with three
+bench strobed through ms_ls, whose cross-coupled nodes carry no static current and sat in the Newton step
+that failed in one of the logs. The bench now squares its own strobe from a sine on VDDH with three
 inverters in the deck, which the drawn configuration also needs, because it holds the quantizer alone.
-All 20 ss_cold samples then finished (`signoff sim signoff/maystim.toml quantizer --corner ss_cold`),
-and the four rows were met there, but tt sample 2 stopped on its first strobe with too many iterations
+All 20 ss_cold samples then finished (`signoff sim signoff/maystim.toml quantizer --corner ss_cold`), and
+the four rows were met there, but tt sample 2 stopped on its first strobe with too many iterations
 without convergence, just after resuming from the pause at 0.45 us. A straight transient through the same
-strobe converged in 417 time points. The search now pauses once a clock, at 0.98 us. With that, ss_cold sample 12
-crawled from 5 us on and stopped before its sixth strobe, after long steps across the idle half-cycle had
-ended on a strobe edge. A maximum step of 20 ns let it finish in about 4 minutes of CPU, faster than the
-other samples had run without it, and on eight samples that had stopped at one time or another (ss_cold
-11, 12, 14, 16, 18 and 19, tt 2 and 7) it gave the same trip points as the runs without the cap to 1 uV. ms_ls still strobes the comparators in the channel and rest
-benches, and the ls bench holds its delay and edges. Every run also prints "Too many iterations without
-convergence" once, when the first `stop` interrupts the transient, and goes on.
+strobe converged in 417 time points. The search now pauses once a clock, at 0.98 us. With that, ss_cold
+sample 12 crawled from 5 us on and stopped before its sixth strobe. Capping the step at 20 ns, so that no
+long step across the idle half-cycle ends on a strobe edge, let it finish in about 4 minutes of CPU,
+faster than the other samples had run without the cap. On ss_cold samples 11, 12, 14, 16, 18 and 19 and
+tt sample 2, each of which had stopped in one version of the bench, and on tt sample 7, the capped runs
+gave the same trip points as the uncapped ones to within 0.00001 mV. ms_ls still strobes the comparators
+in the channel and rest benches, and the ls bench holds its delay and edges. Every run also prints "Too
+many iterations without convergence" once, when the first `stop` interrupts the transient, and goes on.
 
 ## Level shifter
 
