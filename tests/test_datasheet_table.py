@@ -13,7 +13,8 @@ import datasheet_table  # noqa: E402
 def build():
     rows = datasheet_table.read_rows([CASES / "table_rows.toml"])
     values = datasheet_table.read_values(CASES / "table_values.csv")
-    return datasheet_table.table(rows, values, "signoff run signoff/maystim.toml").splitlines()
+    status = datasheet_table.read_status(CASES / "table_status.md")
+    return datasheet_table.table(rows, values, "signoff run signoff/maystim.toml", status).splitlines()
 
 
 def line_of(lines, name):
@@ -60,3 +61,14 @@ def test_command_bench_names_its_own_source():
     cells = line_of(build(), "trim_after_calibration")
     assert cells[8] == "model, parameters from schematic block runs"
     assert line_of(build(), "idac_inl")[8] == "schematic"
+
+
+def test_status_comes_from_the_table_by_characteristic():
+    assert line_of(build(), "residual_typical")[9] == "met on the schematic"
+    assert line_of(build(), "flow_setup")[9] == "not in the run"
+
+
+@pytest.mark.parametrize("name", ["table_status_short.md", "table_values.csv", "no_such_table.md"])
+def test_bad_tables_fail(name):
+    with pytest.raises(datasheet_table.InputError):
+        datasheet_table.read_status(CASES / name)

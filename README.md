@@ -62,10 +62,13 @@ The picture is generated from the GDS by layout/finish.py.
 | run | time | cores | note |
 |---|---|---|---|
 | channel at tt, first cut | 1864 s | one core, machine shared | `python3 scripts/channel_profile.py` on the first cut's deck |
-| channel at tt, this state | 10 min of CPU | one core, machine shared | `signoff sim signoff/maystim.toml channel --corner tt --samples 0`, against the 3 minutes planned |
-| quantizer, one sample | 1 to 6 min of CPU | one core, machine loaded 12 to 17 on 8 cores | CI rehearsal of this state |
-| extracted quantizer, one corner | 7 to 15 min | one core, machine loaded | `signoff sim signoff/quantizer.toml quantizer --corner C` |
-| whole CI | not measured to its end | 8 | the rehearsal of this state on a fresh clone shared the machine with other runs and had not finished when the state was committed; by the runs above it takes about an hour on 8 cores and far more than 150 CPU minutes |
+| channel at tt, this state | about 10 min of CPU | one core | `signoff sim signoff/maystim.toml channel --corner tt --samples 0`, against the 3 minutes planned |
+| quantizer, one mismatch sample | about 3 min | one core, 8 runs sharing 8 cores | the CI rehearsal below |
+| calibration at tt | 300 s | one core, machine loaded | the CI rehearsal below (idac, baldac and quantizer blocks, then the model) |
+| agreement at tt | 856 s | one core, machine loaded | the CI rehearsal below (blocks, channel deck and model) |
+| controller flow | 380 s | 4 threads | the CI rehearsal below |
+| extracted quantizer, the three corners | 857 s | three cores | `signoff run signoff/quantizer.toml` in the CI rehearsal below |
+| whole CI | 5866 s wall, 535 CPU minutes | 8 | `.ci/run` on a fresh clone of commit 29e171c with an empty HOME, configurations run one after the other; `make crossings` shared the machine for its first 32 minutes and a second rehearsal for its last 27. It passed, and it is far over the 30 minutes and 150 CPU minutes planned (signoff/pending) |
 
 ## Blocks and files
 
