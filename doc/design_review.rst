@@ -138,7 +138,7 @@ its netlists, benches, controller and logs and by short runs. Findings C1 to C14
      - A sine clock squared by the kit buffer, ngspice's default truncation tolerance restored
        (``xtrtol=7``), the comparator of C1 and a detective loop that steps half a burst between the
        windows (review D) took the tt run to about 10 minutes of one core. The two signoff configurations
-       run side by side. The 3-minute target is not met, CI took 98 minutes and 535 CPU minutes on 8
+       run side by side. The 3-minute target is not met, CI took 82 minutes and 516 CPU minutes on 8
        cores (README), and the truncation tolerance moves the tt residual by 0.23 mV against a reference
        at reltol 1e-4, more than the 0.05 mV allowed; see signoff/pending.
      - ``scripts/channel_profile.py``; README run-time table; CI prints its wall and CPU time

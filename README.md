@@ -68,7 +68,8 @@ The picture is generated from the GDS by layout/finish.py.
 | agreement at tt | 856 s | one core, machine loaded | the CI rehearsal below (blocks, channel deck and model) |
 | controller flow | 380 s | 4 threads | the CI rehearsal below |
 | extracted quantizer, the three corners | 857 s | three cores | `signoff run signoff/quantizer.toml` in the CI rehearsal below |
-| whole CI | 5866 s wall, 535 CPU minutes | 8 | `.ci/run` on a fresh clone of commit 29e171c with an empty HOME, configurations run one after the other; `make crossings` shared the machine for its first 32 minutes and a second rehearsal for its last 27. It passed, and it is far over the 30 minutes and 150 CPU minutes planned (signoff/pending) |
+| whole CI | 4948 s wall, 516 CPU minutes | 8 | `.ci/run` on a fresh clone of commit fba0be1 with an empty HOME, the two configurations side by side; the end of the rehearsal below shared the machine for its first 27 minutes. It passed, and it is far over the 30 minutes and 150 CPU minutes planned (signoff/pending) |
+| whole CI, configurations in sequence | 5866 s wall, 535 CPU minutes | 8 | `.ci/run` on a fresh clone of commit 29e171c with an empty HOME; `make crossings` shared the machine for its first 32 minutes and the rehearsal above for its last 27. It passed |
 
 ## Blocks and files
 
