@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
 """Channel model parameters from the idac, baldac and quantizer block runs."""
 import math
+import os
 import re
 import sys
 
-ARRAYS = ("sink", "source")
-STEP_CODES = tuple(2 ** bits - 1 for bits in range(9))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from idac_inl import ARRAYS, STEP_CODES, bit_currents  # noqa: E402
+import idac_inl  # noqa: E402
+
 PULSE_CODE = 100
 PULSE_SECONDS = 50e-6
 LOST_LIMIT_NS = 1000
@@ -64,9 +67,10 @@ def idac_parameters(path):
     found = {}
     for array in ARRAYS:
         steps = [values[f"{array}_c{code}"] for code in STEP_CODES]
-        bits = [high - low for low, high in zip(steps, steps[1:])]
-        if min(bits) <= 0:
-            raise InputError(f"{path}: {array} bit currents {bits} include one that is not positive")
+        try:
+            bits = bit_currents({f"c{code}": values[f"{array}_c{code}"] for code in STEP_CODES})
+        except idac_inl.InputError as error:
+            raise InputError(f"{path}: {array} {error}")
         for bit, amperes in enumerate(bits):
             found[f"{array}_bit{bit}_ua"] = amperes * 1e6
         found[f"{array}_offset_ua"] = steps[0] * 1e6
