@@ -294,3 +294,106 @@ TRIM is unchanged.
        quantizer were compared with the previous netlists by netgen, ms_idac and ms_bias line by line;
        tests/test_cosim_map.py checks that the front end's pins keep their names and bit order; every
        bench at tt gave the same figures before and after the rename
+
+Review of a shared VDDL-absent detector
+---------------------------------------
+
+Each shifter holds its own power-up circuit, which releases once when VDDL first rises, so with VDDH up and
+VDDL lost a shifter returns low only through leakage (ls_vddl_loss in signoff/pending). The planned change
+puts one VDDL-absent detector, ms_vddl, on VDDH and drives a LOW_OFF input of all 21 shifters from it,
+which also takes about 120 devices out of the channel deck. Before anything is built, the specification
+and the changed plan alone were worked through by a reviewer with no part in the design, on stand-ins of
+the detector and of 21 shifters built of kit devices (tt 27 C, ss -40 C, ff 85 C and sf -40 C at VDDH 3.0
+and 3.6 V, LOW_OFF loaded by 42 forcing gates and about 1.5 mm of wire). The figures are the stand-ins',
+not the project's cells. The change is not built: each row gives the fix that the plan now carries, and
+none is covered by a run of the project yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in the plan (not built)
+     - Covered by
+   * - V1
+     - The detector as first planned (a VDDL-gated NMOS on a weak load, squared by two inverters) rose late
+       on a 10 ns VDDH ramp: LOW_OFF reached 0.5 V 40 to 136 ns into the ramp and a shifter output peaked at
+       0.48 V (ff, 3.6 V), and on a 10 us ramp at 0.40 V, against the 0.3 V of ls_powerup.
+     - blocks ls_powerup
+     - A power-up aid: MIM capacitors from VDDH to the sense node and from the first inverter's output to
+       VSS (about 7 x 7 um each on the stand-in), which gave peaks of 45 mV on 10 ns ramps and 7.5 mV or
+       less on 1 to 10 us ramps at every corner and supply.
+     - not built; the ls bench with LOW_OFF loaded by all 21 shifters' gates and the wire (V8)
+   * - V2
+     - LOW_OFF releases at VDDL = 0.70 V (ff, 3.0 V) to 0.89 V (ss -40 C, 3.6 V), and at 0.875 V at sf
+       -40 C, 3.6 V; the release point rises with VDDH. The worst margin to the lowest legal 1.08 V is 0.19 V.
+     - minor
+     - The plan states the release range and its dependence on VDDH; sf -40 C at 3.6 V joins the crossings.
+     - not built; make crossings
+   * - V3
+     - The sense node swings from 2 V to 1 V over 14.5 mV of VDDL, so hysteresis in the inverters gives about
+       10 mV at VDDL; without a hysteresis device a 1 ms VDDL ramp with 20 mV of ripple toggled LOW_OFF 22
+       times.
+     - risk
+     - Hysteresis as a current at the sense node: a long PMOS beside the load, gated by the first
+       inverter's output, at least 100 mV of VDDL hysteresis (140 to 170 mV on the stand-in, 2 transitions a
+       ramp).
+     - not built; an ls case with a slow rippled VDDL ramp
+   * - V4
+     - VDDL falling in 1 us with an input high: LOW_OFF rises 0.26 to 0.34 us after VDDL crosses the trip
+       point and every output is below 0.3 V 3 ns later, inside the plan's 10 us.
+     - none
+     - None.
+     - not built; the ls bench's VDDL-loss case
+   * - V5
+     - VDDL sagging slowly (1 ms) or parked between the trip point and the shifter's own switching level:
+       the shifter holds its output high with LOW_OFF still low, from VDDL 0.80 to 0.95 V (ss -40 C), 0.70 to
+       0.85 V (tt) and 0.60 to 0.70 V (ff), even when the controller drives its input low. EN_C or EN_A can
+       then stay on with RST_N low, 400 uA at code 100, and the plan's "no current reaches ELEC while RST_N is
+       low or VDDL is absent" fails in that window. The shifters as built, whose power-up circuit never re-arms,
+       were not run in this case.
+     - safety
+     - EN_C, EN_A, PUSH and PULL get a weak pull-up (about 0.5 uA, a long PMOS stack) on the node that the
+       true input pulls low, so they fail low at any VDDL (31 to 42 ns on the stand-in, with the turn-off at
+       1.08 V and ss -40 C still 4 ns). The ls row's return time counts from VDDL crossing 1.08 V. The
+       datasheet states that RST_N must be low whenever VDDL is below 1.08 V.
+     - not built; an ls case with VDDL held at each sagged level and the input driven low
+   * - V6
+     - A single long PMOS load of 0.3u/10u draws 3.0 uA (tt, 3.3 V) and 4.3 uA (ss -40 C, 3.6 V) against the
+       1 uA budget.
+     - risk
+     - The load is at least 60 um of length at 0.3 um width (0.37 to 0.80 uA on the stand-in). The fail-low
+       pull-ups of V5 draw nothing at rest, because the enables rest low; SS and US, which rest high, get none.
+     - not built; the rest bench (rest_current) and the ls bench's static current
+   * - V7
+     - VDDL left floating when off leaves the sense gate undefined; at VDDL 0.3 V the sense device passes
+       about 1 nA against 0.37 uA of load, and its off-leakage at 85 C is 2.5 pA.
+     - minor
+     - The plan defines "absent" as VDDL at or below 0.3 V, grounded when off.
+     - none (a condition for the datasheet)
+   * - V8
+     - An ls bench with one shifter would hide V1, because the detector's edge depends on its load.
+     - risk
+     - The ls bench loads LOW_OFF with all 21 shifters' forcing gates and an estimated wire of about
+       750 Ohm and 150 fF.
+     - not built
+   * - V9
+     - A VDDH slew above 0.13 V/ns through the power-up capacitor, or a VSS offset of 190 mV, would flip
+       LOW_OFF; a 1 mA pulse through about 1 Ohm of return gives 1 mV.
+     - minor
+     - VSS and VDDL reach the detector away from the IDAC's return path.
+     - none (a layout rule)
+   * - V10
+     - One net protects all 21 shifters: an open or a detector stuck low removes every shifter's protection,
+       where each shifter had its own.
+     - risk
+     - The fail-low enables of V5 give a second, independent path; an ls case drops VDDL in the middle of
+       EN_C high with 21 shifters.
+     - not built
+   * - V11
+     - The detector adds 0.4 to 0.8 uA to the rest current, 74 uA planned against the 120 uA row.
+     - none
+     - None.
+     - rest bench (rest_current), once built

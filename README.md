@@ -62,8 +62,10 @@ The picture is generated from the GDS by layout/finish.py.
 | run | time | cores | note |
 |---|---|---|---|
 | channel at tt, first cut | 1864 s | one core, machine shared | `python3 scripts/channel_profile.py` on the first cut's deck |
-| channel at tt, this state | about 10 min of CPU | one core | `signoff sim signoff/maystim.toml channel --corner tt --samples 0`, against the 3 minutes planned |
-| quantizer, one mismatch sample | about 3 min | one core, 8 runs sharing 8 cores | the CI rehearsal below |
+| channel at tt, sine clock | 590 s of CPU (12 min wall) | one core, machine shared | `signoff sim signoff/maystim.toml channel --corner tt --samples 0` before the clock became a pulse source, against the 3 minutes planned |
+| channel at tt, pulse clock | 776 s | one core, up to eight runs sharing the machine | the same deck with `rusage all` (48,061 Newton iterations); at reltol 1e-4 with ngspice's own step control it took 2698 s |
+| channel at ss_cold and ff_hot, nominal and 5 mismatch samples | 65 and 70 CPU minutes for 6 runs | three cores | `signoff sim signoff/maystim.toml channel --corner ss_cold -j 3` and the same at ff_hot, pulse clock |
+| quantizer, one mismatch sample | about 3.5 min (229 s for tt sample 1, 54,477 Newton iterations) | one core, 8 runs sharing 8 cores | the CI rehearsal below, and a copy of the tt sample 1 run folder with `rusage all` |
 | calibration at tt | 300 s | one core, machine loaded | the CI rehearsal below (idac, baldac and quantizer blocks, then the model) |
 | agreement at tt | 856 s | one core, machine loaded | the CI rehearsal below (blocks, channel deck and model) |
 | controller flow | 380 s | 4 threads | the CI rehearsal below |

@@ -79,6 +79,14 @@ No current reaches ELEC while RST_N is low or VDDL is absent.
 The three corners that every row holds are tt (3.3 V, 1.2 V, 27 C), ss_cold (ss, 3.0 V, 1.08 V, 0 C,
 worst-case passives) and ff_hot (ff, 3.6 V, 1.32 V, 85 C, best-case passives).
 
+Hold RST_N low whenever VDDL is below 1.08 V, and ground VDDL when it is off rather than leaving it
+floating. Each level shifter holds its output low while VDDH rises without VDDL (ls_powerup), but once
+VDDL has risen, a shifter whose VDDL is then lost or sags returns low only through leakage: 3.8 ms at
+ff_hot and up to 1.5 s at ss_cold after a loss, from the ls bench's variants run outside CI. A shifter
+whose VDDL sags between about 0.6 and 0.95 V may hold an enable high (a review on stand-in cells, not run
+on these shifters). A shared VDDL-absent detector with fail-low enables is planned and not built
+(ls_vddl_loss in signoff/pending).
+
 ## Electrical characteristics
 
 The table of minimum, typical and maximum over the three corners is in

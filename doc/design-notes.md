@@ -101,6 +101,18 @@ gave the same trip points as the uncapped ones to within 0.00001 mV. ms_ls still
 in the channel and rest benches, and the ls bench holds its delay and edges. Every run also prints "Too
 many iterations without convergence" once, when the first `stop` interrupts the transient, and goes on.
 
+**Quantizer run time at looser tolerances.** Against the plan's 40 s a quantizer run takes about 3.5
+minutes of one core (tt sample 1: 24 strobes, 11,468 accepted and 4,835 rejected time points, 54,477
+Newton iterations, 229 s). A profile of its first 4 us puts about 240 accepted points on each strobe's
+rising edge and decision and 170 on its falling edge, at the configuration's reltol 1e-4 with trtol 1. A
+pulse strobe (2 ns edges) in place of the sine, with reltol 1e-3, took the same 4 us from 9,029 to 3,942
+Newton iterations, and with ngspice's default trtol of 7 to 2,685. Both stopped ss_cold samples at a
+strobe edge with a time step of 2.5e-20 s at node vmid (`signoff sim signoff/maystim.toml quantizer
+--corner ss_cold --samples 8` on a copy of the bench): 5 of 8 with trtol 7, 5 of 8 with trtol 7 and a
+1 TOhm shunt, 1 of 8 with trtol 1. At reltol 1e-4 the pulse strobe saved 15 % and reltol 3e-4 39 % of
+the iterations on tt sample 1, too little to reach 40 s. The bench keeps its settings, under which all 60
+runs finish, and the run time stays in signoff/pending with channel_run_time.
+
 ## Level shifter
 
 **Static current of the power-up pull-down.** The first shifter held its output low without VDDL through
@@ -258,13 +270,32 @@ iteration, about 12 ms for 942 devices and 5618 equations with the machine share
 iterations a time point, so an idle clock still costs about 1 s. The 3-minute target is not met, and the
 CI figures stand in the README.
 
-**Open: the tolerances move the residual.** On the same circuit at tt, a reference run at the
-configuration's reltol 1e-4 with ngspice's own step control (trtol 1 with XSPICE devices) took 44.6
-minutes of CPU and gave a start of 10.366 mV, 48 pull clocks and a residual of 2.717 mV. The decks'
-reltol 1e-3 with `xtrtol=7` gave 10.751 mV, 52 pull clocks and 2.483 mV. The residual moves by 0.23 mV and
-the start by 0.39 mV, against the 0.05 mV allowed for a tolerance, so the choice is not cleared and stands
-in signoff/pending. The earlier move of 0.02 mV from reltol alone points at the truncation tolerance
-around the IDAC's edges.
+**The sine clock's edges came late.** The channel decks squared a sine clock with the kit buffer, which
+has no breakpoints. At reltol 1e-3 with `xtrtol=7` one step of 122 ns crossed the buffer's whole edge,
+whose few fF of charge stay under chgtol, so the controller saw that edge 64 ns late, and others up to
+160 ns late. On a short deck (the channel deck at tt with a pulse width of 5 clocks, `meas` on en_a_l) the anodic
+phase came out 4920.6 ns wide instead of 5000 ns, and 5046.6 ns with chgtol 1e-16 and trapezoidal
+integration; at reltol 1e-4 with trtol 1 it was 4999.8 ns. That is the 0.39 mV by which the start moved
+with the tolerances (80 ns of 0.42 mA is 34 pC, 0.34 mV on 100 nF). The clock is now a pulse source with
+2 ns edges through 1 kOhm into the kit buffer, as the plan's benches section asks, and both phases come
+out 5000.0 ns wide. A run of the proof pulse took about as long as with the sine (48,061 Newton
+iterations, 11,785 accepted time points).
+
+**Open: the truncation tolerance decides the loop's last sample.** With the pulse clock at tt, the
+reference at reltol 1e-4 with ngspice's own step control (trtol 1 with XSPICE devices) took 2698 s and
+gave a start of 10.369 mV, 48 pull clocks and a residual of 2.719 mV. The decks' reltol 1e-3 with
+`xtrtol=7` took 776 s and gave 10.365 mV, 52 pull clocks and 2.080 mV. The start now agrees to 0.004 mV,
+but the loop's samples fall at 10.365, 9.090, 7.818 and then every 0.64 mV down to 2.717 mV, and that last
+sample, 0.22 mV outside the nominal safe threshold, was read as outside (one more step of four clocks) at
+trtol 7 and as inside at trtol 1. reltol 3e-4 and 1e-4 with `xtrtol=7` gave the same 52 clocks and
+2.081 mV (1475 s and 1952 s), so the truncation tolerance at the decision moves it, not the Newton
+tolerance. The quantizer bench, at trtol 1 with its own strobe, puts the safe-high trip point at
+2.485 mV (`signoff sim signoff/maystim.toml quantizer --corner tt --samples 0`), so at trtol 1 the
+comparator in the channel, strobed through ms_ls, would trip at least 0.23 mV higher; which of the two step controls is right about that decision was not settled. The
+residual moves by 0.64 mV against the 0.05 mV allowed, and channel_tolerance stays in signoff/pending.
+Each figure is from the schematic, run by hand on a copy of the run folder of `signoff sim
+signoff/maystim.toml channel --corner tt --samples 0` with only the clock and `.options` lines changed
+and `rusage all` added, one core each, with up to eight runs sharing the machine.
 
 **Open: the order of the netlist moves the residual.** With the same devices on the same nets, listing
 the front end's 21 shifter instances from the most significant bit down moved the tt channel residual
@@ -272,7 +303,8 @@ from 2.092 to 2.354 mV and the start from 9.757 to 9.946 mV (`signoff sim signof
 --corner tt --samples 0`, schematic). Only the order of the equations changed, so at reltol 1e-3 the
 channel deck reproduces to about 0.3 mV, the same size as the tolerance item above. The shifter lines keep
 their old order, so the renamed pins reproduce the residual of 1.785 mV exactly, and the item stays open
-with channel_tolerance.
+with channel_tolerance. Both runs had the sine clock, whose late edges followed wherever the steps fell;
+the order was not tried again with the pulse clock.
 
 **Double clocking through the input bridge.** The channel's adc_bridge first had separate low and high
 thresholds (0.45 and 0.63 V). An input between them reads as unknown, and Icarus takes both 0 to X and
