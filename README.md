@@ -62,14 +62,15 @@ The picture is generated from the GDS by layout/finish.py.
 | run | time | cores | note |
 |---|---|---|---|
 | channel at tt, first cut | 1864 s | one core, machine shared | `python3 scripts/channel_profile.py` on the first cut's deck |
-| channel at tt, sine clock | 590 s of CPU (12 min wall) | one core, machine shared | `signoff sim signoff/maystim.toml channel --corner tt --samples 0` before the clock became a pulse source, against the 3 minutes planned |
-| channel at tt, pulse clock | 776 s | one core, up to eight runs sharing the machine | the same deck with `rusage all` (48,061 Newton iterations); at reltol 1e-4 with ngspice's own step control it took 2698 s |
-| channel at ss_cold and ff_hot, nominal and 5 mismatch samples | 65 and 70 CPU minutes for 6 runs | three cores | `signoff sim signoff/maystim.toml channel --corner ss_cold -j 3` and the same at ff_hot, pulse clock |
+| channel at tt | 590 s of CPU (12 min wall) | one core, machine shared | `signoff sim signoff/maystim.toml channel --corner tt --samples 0`, against the 3 minutes planned |
+| channel at tt, pulse clock (a trial, not in the decks) | 776 s | one core, up to eight runs sharing the machine | the same deck with a pulse clock and `rusage all` (48,061 Newton iterations); at reltol 1e-4 with ngspice's own step control it took 2698 s |
+| channel at ss_cold and ff_hot, nominal and 5 mismatch samples, pulse clock (a trial) | 65 and 70 CPU minutes for 6 runs | three cores | `signoff sim signoff/maystim.toml channel --corner ss_cold -j 3` and the same at ff_hot |
 | quantizer, one mismatch sample | about 3.5 min (229 s for tt sample 1, 54,477 Newton iterations) | one core, 8 runs sharing 8 cores | the CI rehearsal below, and a copy of the tt sample 1 run folder with `rusage all` |
 | calibration at tt | 300 s | one core, machine loaded | the CI rehearsal below (idac, baldac and quantizer blocks, then the model) |
 | agreement at tt | 856 s | one core, machine loaded | the CI rehearsal below (blocks, channel deck and model) |
 | controller flow | 380 s | 4 threads | the CI rehearsal below |
 | extracted quantizer, the three corners | 857 s | three cores | `signoff run signoff/quantizer.toml` in the CI rehearsal below |
+| whole CI with the pulse clock (a trial) | 5012 s wall, about 515 CPU minutes (the shell's `time`) | 8 | `.ci/run` on a fresh clone of commit 1d02a6e with an empty HOME, with up to three runs of other work sharing the machine. It failed: the tt channel run of sample 4 stopped with a time step too small, so residual_corners gave no value and the maystim configuration ended SIGNOFF FAIL (design notes, channel simulation). The decks went back to the sine clock |
 | whole CI | 4948 s wall, 516 CPU minutes | 8 | `.ci/run` on a fresh clone of commit fba0be1 with an empty HOME, the two configurations side by side; the end of the rehearsal below shared the machine for its first 27 minutes. It passed, and it is far over the 30 minutes and 150 CPU minutes planned (signoff/pending) |
 | whole CI, configurations in sequence | 5866 s wall, 535 CPU minutes | 8 | `.ci/run` on a fresh clone of commit 29e171c with an empty HOME; `make crossings` shared the machine for its first 32 minutes and the rehearsal above for its last 27. It passed |
 

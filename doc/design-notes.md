@@ -276,22 +276,30 @@ whose few fF of charge stay under chgtol, so the controller saw that edge 64 ns 
 160 ns late. On a short deck (the channel deck at tt with a pulse width of 5 clocks, `meas` on en_a_l) the anodic
 phase came out 4920.6 ns wide instead of 5000 ns, and 5046.6 ns with chgtol 1e-16 and trapezoidal
 integration; at reltol 1e-4 with trtol 1 it was 4999.8 ns. That is the 0.39 mV by which the start moved
-with the tolerances (80 ns of 0.42 mA is 34 pC, 0.34 mV on 100 nF). The clock is now a pulse source with
-2 ns edges through 1 kOhm into the kit buffer, as the plan's benches section asks, and both phases come
-out 5000.0 ns wide. A run of the proof pulse took about as long as with the sine (48,061 Newton
-iterations, 11,785 accepted time points).
+with the tolerances (80 ns of 0.42 mA is 34 pC, 0.34 mV on 100 nF). A pulse source with 2 ns edges through
+1 kOhm into the kit buffer, as the plan's benches section asks, made both phases 5000.0 ns wide, and a
+run of the proof pulse took about as long as with the sine (48,061 Newton iterations, 11,785 accepted
+time points). With it every channel run at ss_cold and ff_hot (nominal and 5 samples each) and the
+channel_swap runs at the three corners met their rows, but in the CI rehearsal of commit 1d02a6e the tt
+channel run of sample 4 stopped with a time step of 2.5e-19 s at 115.006 us, at the strobe of the loop's
+first sample, and residual_corners gave no value there. The decks keep the sine clock until that stop is
+mended, so the late edges stay open under channel_tolerance.
 
 **Open: the truncation tolerance decides the loop's last sample.** With the pulse clock at tt, the
 reference at reltol 1e-4 with ngspice's own step control (trtol 1 with XSPICE devices) took 2698 s and
 gave a start of 10.369 mV, 48 pull clocks and a residual of 2.719 mV. The decks' reltol 1e-3 with
-`xtrtol=7` took 776 s and gave 10.365 mV, 52 pull clocks and 2.080 mV. The start now agrees to 0.004 mV,
+`xtrtol=7` took 776 s and gave 10.365 mV, 52 pull clocks and 2.080 mV. The start then agrees to 0.004 mV,
 but the loop's samples fall at 10.365, 9.090, 7.818 and then every 0.64 mV down to 2.717 mV, and that last
 sample, 0.22 mV outside the nominal safe threshold, was read as outside (one more step of four clocks) at
 trtol 7 and as inside at trtol 1. reltol 3e-4 and 1e-4 with `xtrtol=7` gave the same 52 clocks and
 2.081 mV (1475 s and 1952 s), so the truncation tolerance at the decision moves it, not the Newton
 tolerance. The quantizer bench, at trtol 1 with its own strobe, puts the safe-high trip point at
 2.485 mV (`signoff sim signoff/maystim.toml quantizer --corner tt --samples 0`), so at trtol 1 the
-comparator in the channel, strobed through ms_ls, would trip at least 0.23 mV higher; which of the two step controls is right about that decision was not settled. The
+comparator in the channel would trip at least 0.23 mV higher at trtol 1. The strobe path is not the
+cause: the quantizer bench with its strobe through a kit buffer and ms_ls, as in the channel, gave the
+same trip points at tt (-0.015 mV for each comparator, a copy of the bench run by `signoff sim
+signoff/maystim.toml quantizer --corner tt --samples 0`). Which of the two step controls is right about
+that decision was not settled. The
 residual moves by 0.64 mV against the 0.05 mV allowed, and channel_tolerance stays in signoff/pending.
 Each figure is from the schematic, run by hand on a copy of the run folder of `signoff sim
 signoff/maystim.toml channel --corner tt --samples 0` with only the clock and `.options` lines changed
