@@ -275,8 +275,10 @@ has no breakpoints. At reltol 1e-3 with `xtrtol=7` one step of 122 ns crossed th
 whose few fF of charge stay under chgtol, so the controller saw that edge 64 ns late, and others up to
 160 ns late. On a short deck (the channel deck at tt with a pulse width of 5 clocks, `meas` on en_a_l) the anodic
 phase came out 4920.6 ns wide instead of 5000 ns, and 5046.6 ns with chgtol 1e-16 and trapezoidal
-integration; at reltol 1e-4 with trtol 1 it was 4999.8 ns. That is the 0.39 mV by which the start moved
-with the tolerances (80 ns of 0.42 mA is 34 pC, 0.34 mV on 100 nF). A pulse source with 2 ns edges through
+integration; at reltol 1e-4 with trtol 1 it was 4999.8 ns. On the proof pulse with the sine clock, a
+reference at reltol 1e-4 with ngspice's own step control took 44.6 minutes of CPU and gave a start of
+10.366 mV, 48 pull clocks and a residual of 2.717 mV, where the decks gave 10.751 mV, 52 pull clocks and
+2.483 mV. The start's move of 0.39 mV is the late edges' (80 ns of 0.42 mA is 34 pC, 0.34 mV on 100 nF). A pulse source with 2 ns edges through
 1 kOhm into the kit buffer, as the plan's benches section asks, made both phases 5000.0 ns wide, and a
 run of the proof pulse took about as long as with the sine (48,061 Newton iterations, 11,785 accepted
 time points). With it every channel run at ss_cold and ff_hot (nominal and 5 samples each) and the
@@ -295,12 +297,12 @@ trtol 7 and as inside at trtol 1. reltol 3e-4 and 1e-4 with `xtrtol=7` gave the 
 2.081 mV (1475 s and 1952 s), so the truncation tolerance at the decision moves it, not the Newton
 tolerance. The quantizer bench, at trtol 1 with its own strobe, puts the safe-high trip point at
 2.485 mV (`signoff sim signoff/maystim.toml quantizer --corner tt --samples 0`), so at trtol 1 the
-comparator in the channel would trip at least 0.23 mV higher at trtol 1. The strobe path is not the
+comparator in the channel would trip at least 0.23 mV higher. The strobe path is not the
 cause: the quantizer bench with its strobe through a kit buffer and ms_ls, as in the channel, gave the
 same trip points at tt (-0.015 mV for each comparator, a copy of the bench run by `signoff sim
 signoff/maystim.toml quantizer --corner tt --samples 0`). Which of the two step controls is right about
-that decision was not settled. The
-residual moves by 0.64 mV against the 0.05 mV allowed, and channel_tolerance stays in signoff/pending.
+that decision was not settled. The residual moves by 0.64 mV against the 0.05 mV allowed, and
+channel_tolerance stays in signoff/pending.
 Each figure is from the schematic, run by hand on a copy of the run folder of `signoff sim
 signoff/maystim.toml channel --corner tt --samples 0` with only the clock and `.options` lines changed
 and `rusage all` added, one core each, with up to eight runs sharing the machine.
