@@ -397,3 +397,68 @@ none is covered by a run of the project yet.
      - none
      - None.
      - rest bench (rest_current), once built
+
+Review of the comparator equalizer
+----------------------------------
+
+Equalizing switches in every comparator, driven by the new leaf ms_eq, and a 50 ns step cap in the
+channel decks were reviewed before they were built, from the specification and the changed plan alone,
+by a reviewer with no part in the design. The reviewer worked the controller's sequences, the switches'
+resistance and charge and the bench by arithmetic and short runs of its own on kit devices (one core, at
+ss 0 C 3.0 V, tt and ff 85 C 3.6 V). Q1 is the fault that the change mends. Q2 to Q7 are the review's
+findings, each checked against the built cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - Q1
+     - After a balancing clock the preamplifiers had not recovered by STROBE, so the loop's trip points lay
+       1.4 to 2.1 mV outward on the extracted quantizer and the loop stopped outside the safe window.
+     - blocks residual_corners and the threshold rows
+     - Switches across OA/OB and PA/PB, closed by EQ_H while any DAC drives ELEC.
+     - quantizer configuration: threshold_error_loop, threshold_error_stimulation, loop_trip_shift,
+       stimulation_trip_shift; residual_swap_residue
+   * - Q2
+     - Without mismatch the latch has no offset, so a stage half settled at STROBE would still pass the
+       0.1 mV shift rows. With poles near 100 ns the stages reach about 94 % in 0.45 us, which gives about
+       40 uV on a 3-sigma latch offset.
+     - risk
+     - None in CI, because 60 more extracted runs would not fit. The shifts were run once on three mismatch
+       samples of the schematic quantizer at ff_hot.
+     - ``signoff sim`` of the loop bench with ``--samples 3`` (design notes, window quantizer)
+   * - Q3
+     - The bench steps ELEC and EQ_H together, while in the channel EQ_H opens 1 to 2 ns after the
+       balancing DAC's enable falls. Each 10 ns by which EQ_H led the end of the step would cost about
+       20 uV of trip point.
+     - risk
+     - None. ms_eq opens EQ_H only after the last complement rises, and the shifters' delays and skew
+       are 2.5 ns or less (ls rows).
+     - the channel runs, whose loop reads the sample at 2.71 mV as outside
+   * - Q4
+     - An NMOS switch does not conduct across nodes near 2 V or higher (830 kOhm at ss with 2.0 V).
+     - minor
+     - None needed: OA/OB and PA/PB are NMOS diode loads near 0.8 V, where the switch has about 4 kOhm.
+     - quantizer bench, loop_trip_shift
+   * - Q5
+     - ms_eq adds a gate to the complements of EN_C, EN_A, PUSH and PULL, which could slow a weak shifter.
+     - risk
+     - None needed: each NAND input adds about 3 fF, and the ls bench loads each shifter output with
+       140 fF.
+     - ls bench (ls_delay, ls_delay_fall, ls_skew)
+   * - Q6
+     - A comparator strobed with its switches closed would decide on its own offset or hang.
+     - minor
+     - None needed: ms_ctrl raises STROBE only in sample clocks, with both DACs off.
+     - controller bench; channel runs
+   * - Q7
+     - Outside the change: a reset during a phase at code 255 leaves 510 mV, 3190 clocks at 16 uA, more
+       than the loop's 1000-clock limit.
+     - safety, in the plan only
+     - None needed: the built controller clears after reset with a limit of 24,576 clocks.
+     - controller case ``ctrl_reset_mid_pulse``

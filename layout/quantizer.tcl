@@ -524,6 +524,19 @@ proc low {name} {
     return [expr {[bottom $name] - ($w < 1 ? 0.2 : 0.0)}]
 }
 
+# Place a minimum switch turned a quarter clockwise: strips along y + 0.51 and y + 1.34, contacts at
+# x + 0.84, gate pads at both ends on the axis y + 0.925, widened and grown as unturned devices are
+proc equalizer {name x y} {
+    place sg13_hv_nmos $name $x $y w 0.5 l 0.45 nf 1 m 1 guard 1
+    select cell $name
+    clockwise 90
+    select clear
+    rect metal2 [expr {$x - 0.115}] [expr {$y + 0.81}] [expr {$x + 0.515}] [expr {$y + 1.04}]
+    rect metal2 [expr {$x + 1.165}] [expr {$y + 0.81}] [expr {$x + 1.795}] [expr {$y + 1.04}]
+    rect metal2 [expr {$x + 0.64}] [expr {$y + 0.16}] [expr {$x + 1.04}] [expr {$y + 0.61}]
+    rect metal2 [expr {$x + 0.64}] [expr {$y + 1.24}] [expr {$x + 1.04}] [expr {$y + 1.69}]
+}
+
 proc comparator {} {
     load ms_comp
     box values 0 0 0 0
@@ -608,8 +621,9 @@ proc comparator {} {
     }
 
     # wire the cascodes: sources to the pair's drains, drains down to the load tracks, gates to VCAS
-    set oa 39.5
-    set ob 40.1
+    # keep OA and OB 0.9 um under VCAS, which leaves OA's equalizer ring 0.62 um clear of the pair's NWell
+    set oa 39.2
+    set ob 39.8
     set vcas 40.7
     set tail 41.3
     link 54.0 [concat [dict get $drain A] [right c1a] [middle c1a] [right c1b] [middle c1b]]
@@ -630,9 +644,38 @@ proc comparator {} {
         bridge $name right
     }
 
-    # give OB's track OA's length, since OA's column starts lower
-    path metal4 0.3 [list 54.8 $oa [gate m5b] $oa]
-    path metal4 0.3 [list 55.4 $ob [expr {[gate m5b] + 0.6}] $ob]
+    # place the equalizers left of the load columns, each centred between its pair of tracks
+    set west 52.6
+    set eq 31.0
+    set xs [expr {$west + 0.84}]
+    set xg [expr {$west + 0.17}]
+    set xv [expr {$west - 0.6}]
+    foreach name {meq1 meq2} low [list $oa $pa] high [list $ob $pb] {
+        set y [expr {($low + $high) / 2.0 - 0.925}]
+        equalizer $name $west $y
+        foreach strip {0.51 1.34} track [list $low $high] {
+            drop $xs [expr {$y + $strip}] $track
+            pad metal3 $xs [expr {$y + $strip}] 0.4
+        }
+        contact $xg [expr {$y + 0.925}]
+        path metal3 0.2 [list $xg [expr {$y + 0.925}] $xv [expr {$y + 0.925}]]
+    }
+
+    # run both tracks of a pair from the equalizer to one length
+    path metal4 0.3 [list $xs $oa [expr {[gate m5b] + 0.6}] $oa]
+    path metal4 0.3 [list $xs $ob [expr {[gate m5b] + 0.6}] $ob]
+    path metal4 0.3 [list $xs $pa [expr {[left m5b] + 0.6}] $pa]
+    path metal4 0.3 [list $xs $pb [expr {[left m5b] + 0.6}] $pb]
+
+    # bring EQ_H in below the PBIAS track and up the gap left of the equalizers, away from the inputs
+    path metal3 0.2 [list $xv [expr {($pa + $pb) / 2.0}] $xv [expr {($oa + $ob) / 2.0}]]
+    via 3 $xv $eq
+    path metal4 0.3 [list 0.0 $eq $xv $eq]
+
+    # tie the equalizers' rings to the loads' ring below
+    foreach {y1 y2} [list 18.04 [expr {($pa + $pb) / 2.0 - 0.925}] [expr {($pa + $pb) / 2.0 + 0.925}] [expr {($oa + $ob) / 2.0 - 0.925}]] {
+        path metal1 0.16 [list $west $y1 $west $y2]
+    }
 
     # wire the tails and the cascode bias: gates to PBIAS, drains to the pair's tail, net4 and VCAS
     foreach name {mta mt2 mtb mc1} {
@@ -676,8 +719,6 @@ proc comparator {} {
     # wire the integrating pair mirrored about x 67.3: gates up to PA and PB, sources to net5
     drop [gate m8] [top m8] $pa
     drop [gate m9] [top m9] $pb
-    path metal4 0.3 [list 56.0 $pa [left m5b] $pa]
-    path metal4 0.3 [list 56.6 $pb [expr {[left m5b] + 0.6}] $pb]
     link 6.8 [list [right m8] [middle m8] [left m9] [middle m9]] 63.0
     drop [left m7] [middle m7] 2.6
     path metal4 0.3 [list 63.0 2.6 [left m7] 2.6]
@@ -823,7 +864,7 @@ proc comparator {} {
 
     # label the ports for the cell's own extraction
     foreach {net layer x y} [list INP metal4 0.1 48.0 INM metal4 0.1 44.0 PBIAS metal4 0.1 36.0 STROBE_H metal4 0.1 28.0 \
-        STROBE_HB metal4 0.1 24.0 OUT metal4 119.9 30.0 VDDL metal4 119.9 [middle m32] VDDH metal5 0.2 33.0 VSS metal5 119.8 0.4] {
+        STROBE_HB metal4 0.1 24.0 EQ_H metal4 0.1 31.0 OUT metal4 119.9 30.0 VDDL metal4 119.9 [middle m32] VDDH metal5 0.2 33.0 VSS metal5 119.8 0.4] {
         pin $net $layer $x $y
     }
 }
@@ -833,7 +874,7 @@ proc comparator {} {
 # Each slot is 120 um by 60 um with its lower left corner at (130, y) and holds one ms_comp. Its nets reach
 # the slot's left edge at the heights in entry, and OUT leaves the right edge 30 um up.
 set slots {xup 189 UP TUP xsp 126 SP TSP xsn 63 SN TSN xun 0 UN TUN}
-set entry {INP 48 INM 44 PBIAS 36 STROBE_H 28 STROBE_HB 24}
+set entry {INP 48 INM 44 PBIAS 36 STROBE_H 28 STROBE_HB 24 EQ_H 31}
 
 proc quantizer {} {
     global slots entry build
@@ -848,8 +889,9 @@ proc quantizer {} {
     path metal5 0.6 {2.1 229.08 2.1 209.0 3.39 209.0}
 
     # run the shared nets down the channel between the ladder and the slots, with IP_Q between ELEC and the
-    # strobes: ELEC beside STROBE_H took about 19 fF of strobe edge straight into the comparators' inputs
-    set trunk {ELEC 125.2 IP_Q 126.0 STROBE_H 126.8 STROBE_HB 127.6}
+    # strobes and EQ_H furthest out: ELEC beside STROBE_H took about 19 fF of strobe edge straight into the
+    # comparators' inputs
+    set trunk {ELEC 125.2 IP_Q 126.0 STROBE_H 126.8 STROBE_HB 127.6 EQ_H 128.4}
     path metal3 0.3 [list 119.4 246.85 124.6 246.85]
     via 3 124.6 246.85
     path metal4 0.3 [list 124.6 246.85 126.0 246.85]
@@ -866,7 +908,7 @@ proc quantizer {} {
         getcell ms_comp child 0 0
         identify $name
         set pins [expr {$out in {UP SP} ? "INP ELEC INM $tap" : "INP $tap INM ELEC"}]
-        foreach {pin net} [concat $pins {PBIAS IP_Q STROBE_H STROBE_H STROBE_HB STROBE_HB}] {
+        foreach {pin net} [concat $pins {PBIAS IP_Q STROBE_H STROBE_H STROBE_HB STROBE_HB EQ_H EQ_H}] {
             set y [expr {$y0 + [dict get $entry $pin]}]
             if {$net eq $tap} {
                 set x [dict get $jogs $tap]

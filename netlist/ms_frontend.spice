@@ -36,8 +36,11 @@ xidac ELEC in_idac ip_idac D_7_H D_6_H D_5_H D_4_H D_3_H D_2_H D_1_H D_0_H
 xbal ELEC in_bal ip_bal B_3_H B_2_H B_1_H B_0_H B_3_HB B_2_HB B_1_HB B_0_HB
 + PUSH_H PUSH_HB PULL_H PULL_HB VDDH VSS ms_baldac
 
+* comparator equalizing, closed while any DAC drives ELEC
+xeq EN_C_HB EN_A_HB PUSH_HB PULL_HB EQ_H VDDH VSS ms_eq
+
 * window quantizer
-xq ELEC VMID ip_q STROBE_H STROBE_HB SAFE_SEL_1_H SAFE_SEL_0_H UNSAFE_SEL_1_H UNSAFE_SEL_0_H
+xq ELEC VMID ip_q STROBE_H STROBE_HB EQ_H SAFE_SEL_1_H SAFE_SEL_0_H UNSAFE_SEL_1_H UNSAFE_SEL_0_H
 + SAFE_SEL_1_HB SAFE_SEL_0_HB UNSAFE_SEL_1_HB UNSAFE_SEL_0_HB UP SP SN UN VDDH VDDL VSS ms_quantizer
 
 * wire loads
@@ -51,4 +54,5 @@ xc_ip_bal ip_bal VSS cparasitic C=40f
 xc_ip_q ip_q VSS cparasitic C=40f
 xc_strobe STROBE_H VSS cparasitic C=60f
 xc_strobeb STROBE_HB VSS cparasitic C=60f
+xc_eq EQ_H VSS cparasitic C=30f
 .ends ms_frontend

@@ -17,6 +17,7 @@ COMMAND_SOURCES = {
     "agreement": "model against the schematic channel",
     "controller": "logic in Icarus around the model",
     "flow": "routed controller from ORFS",
+    "channel_residue": "schematic channel, mismatch seed 7",
 }
 
 

@@ -92,13 +92,14 @@ def connect_by_name(lines, netlist_text):
     return result
 
 
-def build_deck(source, target, folder):
-    """Write a copy of a project deck that loads the corner's header, the cells under test and the kit's
-    standard cells, and ends on the corner's parameters, which the deck's own defaults must not override."""
+def build_deck(source, target, folder, header=None):
+    """Write a copy of a project deck that loads the corner's header (or the one given), the cells under test
+    and the kit's standard cells, and ends on the corner's parameters, which the deck's own defaults must not
+    override."""
     netlist = setting("NETLIST")
     lines = inline(source)
     body = connect_by_name([line for line in lines[1:] if line.strip().lower() != ".end"], Path(netlist).read_text())
-    header = setting("HEADER")
+    header = header or setting("HEADER")
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     corner = [f".param vdd={setting('VDD')}", f".param vddl={setting('VDDL')}"]
 

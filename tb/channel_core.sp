@@ -32,7 +32,7 @@ rcal cal_en 0 10k
 * electrode: 1 kOhm in series with 100 nF to VMID
 rel elec ecap 1k
 cel ecap vmid 100n
-.ic v(ecap)=1.65 v(vmid)=1.65
+.ic v(ecap)={1.65 + residue} v(vmid)=1.65
 
 xch vddh vddl 0 ibias vmid elec
 + rst_n clk stim cal_en
@@ -52,8 +52,11 @@ xch vddh vddl 0 ibias vmid elec
 * shunt on every node lets gmin stepping finish and moves about 2 fC over the run.
 .options reltol=1e-3 xtrtol=7 rshunt=1e12
 
+* Cap the step at 50 ns so that the 0.5 us between a sample clock's edge and STROBE holds ten steps or
+* more. Steps of up to 200 ns integrated through the preamplifier's settling and changed the decision at
+* the loop's last sample against a reference at reltol 1e-4 and steps of 20 ns.
 .save v(vddl) v(elec) v(ecap) v(vmid) v(clk) v(xch.en_a_l) v(xch.push_l) v(xch.pull_l) v(xch.strobe_l) v(fault) i(vddh)
-.tran 200n {tstop}
+.tran 200n {tstop} 0 50n
 
 .control
 run

@@ -688,3 +688,41 @@ N 2470 -270 2470 -50 {}
 N 2470 -50 2500 -50 {}
 N 40 640 100 640 {}
 N 40 680 100 680 {}
+T {Equalizer} 360 580 0 0 0.3 0.3 {}
+T {EQ_H high while a DAC drives ELEC: the stages start each sample from balance} 360 740 0 0 0.2 0.2 {}
+C {ipin.sym} 40 720 0 0 {name=p153 lab=EQ_H}
+C {lab_pin.sym} 100 720 0 1 {name=l154 sig_type=std_logic lab=EQ_H}
+N 40 720 100 720 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 440 660 0 0 {name=MEQ1
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+T {minimum: little charge, 20 kOhm beside 250 kOhm loads} 480 700 0 0 0.2 0.2 {}
+C {lab_pin.sym} 460 610 0 1 {name=l155 sig_type=std_logic lab=OA}
+C {lab_pin.sym} 460 710 0 1 {name=l156 sig_type=std_logic lab=OB}
+C {lab_pin.sym} 400 660 0 0 {name=l157 sig_type=std_logic lab=EQ_H}
+C {lab_pin.sym} 500 660 0 1 {name=l158 sig_type=std_logic lab=VSS}
+N 460 610 460 630 {}
+N 460 690 460 710 {}
+N 400 660 420 660 {}
+N 460 660 500 660 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 660 0 0 {name=MEQ2
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 860 610 0 1 {name=l159 sig_type=std_logic lab=PA}
+C {lab_pin.sym} 860 710 0 1 {name=l160 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 800 660 0 0 {name=l161 sig_type=std_logic lab=EQ_H}
+C {lab_pin.sym} 900 660 0 1 {name=l162 sig_type=std_logic lab=VSS}
+N 860 610 860 630 {}
+N 860 690 860 710 {}
+N 800 660 820 660 {}
+N 860 660 900 660 {}

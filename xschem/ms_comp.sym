@@ -8,8 +8,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 180 {}
-T {@symname} -70 185 0 0 0.25 0.25 {}
+B 4 -80 -20 80 200 {}
+T {@symname} -70 205 0 0 0.25 0.25 {}
 T {@name} -70 -35 0 0 0.25 0.25 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=INP dir=in}
 L 4 -100 0 -80 0 {}
@@ -26,6 +26,9 @@ T {STROBE_H} -75 54 0 0 0.15 0.15 {}
 B 5 -102.5 77.5 -97.5 82.5 {name=STROBE_HB dir=in}
 L 4 -100 80 -80 80 {}
 T {STROBE_HB} -75 74 0 0 0.15 0.15 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=EQ_H dir=in}
+L 4 -100 180 -80 180 {}
+T {EQ_H} -75 174 0 0 0.15 0.15 {}
 B 5 -102.5 97.5 -97.5 102.5 {name=OUT dir=out}
 L 4 -100 100 -80 100 {}
 T {OUT} -75 94 0 0 0.15 0.15 {}

@@ -146,3 +146,12 @@ T {CW3 to CW6 50f: tap to comparator} 1400 1140 0 0 0.2 0.2 {}
 T {CW7 50f: bias to four tails} 1400 1165 0 0 0.2 0.2 {}
 T {CW8, CW9 50f: strobe to four comparators} 1400 1190 0 0 0.2 0.2 {}
 T {Window quantizer: the threshold ladder and four comparators, ELEC against one tap each} 100 -80 0 0 0.35 0.35 {}
+C {ipin.sym} 100 860 0 0 {name=p140 lab=EQ_H}
+C {lab_pin.sym} 400 860 0 1 {name=l141 sig_type=std_logic lab=EQ_H}
+N 100 860 400 860 {}
+C {sg13g2_pr/cap_cpara.sym} 300 890 0 0 {name=CW10 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 300 920 0 0 {name=l142 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1200 280 0 0 {name=l143 sig_type=std_logic lab=EQ_H}
+C {lab_pin.sym} 1200 530 0 0 {name=l144 sig_type=std_logic lab=EQ_H}
+C {lab_pin.sym} 1200 780 0 0 {name=l145 sig_type=std_logic lab=EQ_H}
+C {lab_pin.sym} 1200 1030 0 0 {name=l146 sig_type=std_logic lab=EQ_H}

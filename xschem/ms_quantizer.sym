@@ -29,6 +29,9 @@ T {STROBE_H} -75 74 0 0 0.15 0.15 {}
 B 5 -102.5 97.5 -97.5 102.5 {name=STROBE_HB dir=in}
 L 4 -100 100 -80 100 {}
 T {STROBE_HB} -75 94 0 0 0.15 0.15 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=EQ_H dir=in}
+L 4 -100 120 -80 120 {}
+T {EQ_H} -75 114 0 0 0.15 0.15 {}
 B 5 -102.5 137.5 -97.5 142.5 {name=SAFE_SEL_1_H dir=in}
 L 4 -100 140 -80 140 {}
 T {SAFE_SEL_1_H} -75 134 0 0 0.15 0.15 {}

@@ -29,6 +29,8 @@ every item that is not met or not built, with its reason.
 | threshold_error_up, sp, sn, un | within +-2 mV, mean +- 3 sigma of 20 samples | quantizer, schematic with estimated wire loads | tt, ss_cold, ff_hot |
 | threshold stretch rows | within +-1.2 mV | the same runs; stretch rows gate nothing | tt, ss_cold, ff_hot |
 | threshold_error_drawn (quantizer configuration) | within +-2 mV, each comparator | quantizer, extracted layout | tt, ss_cold, ff_hot |
+| threshold_error_loop, threshold_error_stimulation (quantizer configuration, project rows) | within +-2 mV, each comparator, after a balancing step and after a stimulation phase | quantizer (tb/quantizer_loop.sp), extracted layout | tt, ss_cold, ff_hot |
+| loop_trip_shift, stimulation_trip_shift (quantizer configuration, project rows) | within +-0.1 mV of the trip point from rest | quantizer (tb/quantizer_loop.sp), extracted layout | tt, ss_cold, ff_hot |
 | idac_inl | within +-1.5 LSB, 10 samples | idac, schematic, code 128 measured alone | tt, ss_cold, ff_hot |
 | idac_compliance | at most 2 % from 0.9 to 2.2 V | idac, schematic, 0 and 85 C | tt, ss_cold, ff_hot |
 | rest_current | at most 120 uA | rest, schematic, SAFE_SEL = UNSAFE_SEL = 11, BAL_CODE = 15 | tt |
@@ -38,6 +40,7 @@ every item that is not met or not built, with its reason.
 | controller_bench, controller_reset | no failed check, no unknown output | controller (command), Icarus around the model | none bears on it |
 | flow_drc, flow_setup, flow_hold | no violation, no negative slack | flow (command), ORFS on ihp-sg13g2, slow and fast Liberty with a 5 % derate | none bears on it |
 | residual_swap (project row) | at most 5 mV | channel_swap, schematic | tt, ss_cold, ff_hot |
+| residual_swap_residue (project row) | at most 5 mV | channel_residue (command), codes exchanged with -0.15 mV left on the capacitor, mismatch seed 7, schematic | ff_hot |
 | start_proof, start_swap (project rows) | 5 to 15 mV, -15 to -5 mV | channel and channel_swap | tt, ss_cold, ff_hot |
 | pull_clocks_proof, push_clocks_swap (project rows) | at least 10 clocks | channel and channel_swap | tt, ss_cold, ff_hot |
 | idac_gain_ratio, idac_full_scale (project rows) | +-2 % at mean +- 3 sigma; 0.969 to 1.071 mA | idac, schematic, 10 samples | tt, ss_cold, ff_hot |
@@ -62,7 +65,7 @@ The picture is generated from the GDS by layout/finish.py.
 | run | time | cores | note |
 |---|---|---|---|
 | channel at tt, first cut | 1864 s | one core, machine shared | `python3 scripts/channel_profile.py` on the first cut's deck |
-| channel at tt | 590 s of CPU (12 min wall) | one core, machine shared | `signoff sim signoff/maystim.toml channel --corner tt --samples 0`, against the 3 minutes planned |
+| channel at tt | 503 s of CPU | one core, up to eight runs sharing the machine | `signoff sim signoff/maystim.toml channel --corner tt --samples 0` with the 50 ns step cap, against the 3 minutes planned; the reference at reltol 1e-4, trtol 1 and 20 ns took 2000 s |
 | channel at tt, pulse clock (a trial, not in the decks) | 776 s | one core, up to eight runs sharing the machine | the same deck with a pulse clock and `rusage all` (48,061 Newton iterations); at reltol 1e-4 with ngspice's own step control it took 2698 s |
 | channel at ss_cold and ff_hot, nominal and 5 mismatch samples, pulse clock (a trial) | 65 and 70 CPU minutes for 6 runs | three cores | `signoff sim signoff/maystim.toml channel --corner ss_cold -j 3` and the same at ff_hot |
 | quantizer, one mismatch sample | about 3.5 min (229 s for tt sample 1, 54,477 Newton iterations) | one core, 8 runs sharing 8 cores | the CI rehearsal below, and a copy of the tt sample 1 run folder with `rusage all` |
@@ -79,7 +82,7 @@ The picture is generated from the GDS by layout/finish.py.
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf schematics and symbols (ms_bias, ms_idac, ms_baldac, ms_ladder, ms_mux4, ms_comp, ms_quantizer, ms_ls) |
+| xschem/ | leaf schematics and symbols (ms_bias, ms_idac, ms_baldac, ms_ladder, ms_mux4, ms_comp, ms_quantizer, ms_eq, ms_ls) |
 | netlist/ | ms_frontend.spice and ms_channel.spice, the hand-written levels above the leaves |
 | rtl/ | ms_ctrl.sv and its d_cosim wrapper ms_ctrl_cosim.sv |
 | model/ | the real-number model ms_channel_model.sv, its bench for the long records, and the short block decks that give its parameters |

@@ -31,7 +31,8 @@ front end is built of sg13_hv devices at 3.3 V, and the controller of sg13g2_std
 | ms_bias | mirrors IBIAS into every reference: IDAC sink and source, balancing DAC, comparator tails, ladder | xschem/ms_bias.sch |
 | ms_idac | 8-bit cascoded sink and source, 4 uA LSB, 1.02 mA at code 255, switched at the cascode gates | xschem/ms_idac.sch |
 | ms_baldac | 4-bit push source and pull sink of (BAL_CODE + 1) uA, references of 36 units each | xschem/ms_baldac.sch |
-| ms_quantizer | ms_ladder (rppd taps about V_MID, ratio of like resistors) and four ms_comp (preamplifier into a double-tail latch, SR latch, 1.2 V output) | xschem/ms_quantizer.sch, ms_ladder.sch, ms_mux4.sch, ms_comp.sch |
+| ms_quantizer | ms_ladder (rppd taps about V_MID, ratio of like resistors) and four ms_comp (two-stage preamplifier, equalized while a DAC drives ELEC, into a double-tail latch, SR latch, 1.2 V output) | xschem/ms_quantizer.sch, ms_ladder.sch, ms_mux4.sch, ms_comp.sch |
+| ms_eq | raises EQ_H, which closes the comparators' equalizing switches, while EN_C, EN_A, PUSH or PULL is high | xschem/ms_eq.sch |
 | ms_ls | 1.2-to-3.3 V level shifter with no static current; the enables hold low without VDDL | xschem/ms_ls.sch |
 | ms_ctrl | pulse sequencer, detective loop and calibration, synthesisable SystemVerilog | rtl/ms_ctrl.sv |
 
@@ -63,7 +64,8 @@ i is the node NAME_i, and port lists run from the most significant bit down.
 | BUSY | out | 1.2 V | a pulse, balancing or calibration is running | 1, while the channel clears the electrode after reset |
 | FAULT | out | 1.2 V | SP and SN seen together, more than 1000 balancing clocks, or 8 calibration bursts without a zero count | 0 |
 
-No current reaches ELEC while RST_N is low or VDDL is absent.
+No current reaches ELEC while RST_N is low, or while VDDH rises with VDDL grounded. After VDDL is lost
+with VDDH up, see Operating conditions.
 
 ## Operating conditions
 
@@ -109,12 +111,22 @@ anodic current (D = ANOD_CODE + TRIM, EN_A). Two clocks of settling follow, then
 sample is one clock with both DACs off, and the comparators decide during its low phase, when STROBE is
 high. The controller reads the held decisions at the next rising edge.
 
+While either DAC drives ELEC, a switch across each of the two preamplifier stages of every comparator
+holds the stage at balance, so the 16 mV that a balancing clock drops across the 1 kOhm, or the 0.42 V of
+a stimulation phase, leaves nothing behind. The switches open when the DAC stops, at the sample clock's
+rising edge or at the end of the anodic phase, and each stage settles from balance toward the new input
+in the 0.5 us before STROBE. A sample after a balancing clock or after a pulse therefore trips where a
+sample from rest does. The drawn quantizer bench holds the difference within 0.1 mV at every corner
+(loop_trip_shift and stimulation_trip_shift).
+
 Outside the unsafe window the controller balances in coarse bursts of BURST clocks (1.28 mV on 100 nF at
 the default 8 and 16 uA). Between the windows it steps half a burst (one clock for BURST below 4, at most
 4 clocks), so no step can cross the safe window. It pulls when UP or SP is set and pushes when SN or UN
 is set, and stops at the first sample inside the safe window. SP and SN together, or more than 1000
-balancing clocks, stop the loop and raise FAULT. From the proof pulse's 10 mV the loop reaches the safe
-window within about 80 clocks of the first sample.
+balancing clocks, stop the loop and raise FAULT. From the proof pulse's 10 mV the loop takes 2 bursts
+and 9 half bursts (52 pull clocks, 12 samples) and stops at about 2.1 mV, inside the 2.5 mV window, about
+64 clocks after the first sample (channel bench at tt on the schematic; characteristics.md gives every
+corner).
 
 The 1000-clock limit bounds the residue that one balancing run clears: 1000 clocks at (BAL_CODE + 1) uA
 move (BAL_CODE + 1) x 10 mV on 100 nF, so the loop clears up to about (BAL_CODE + 1) x 10 + 2.5 mV with
@@ -152,7 +164,9 @@ vvp build/your_bench.vvp +params=PARAMS_FILE
 ```
 
 The parameter file holds the per-bit IDAC currents, the balancing currents per code, the four trip-point
-errors and the delays, one `name value` a line. The calibration bench writes one for each corner from
+errors and the delays, one `name value` a line. The trip points are measured from rest, and the model
+uses them for every sample, because the equalized comparators trip within 0.1 mV of them after a
+balancing clock or a pulse. The calibration bench writes one for each corner from
 its block runs, into its run folder. `+anod_error=0.04` injects +4 % into the anodic source, and
 `+v_start=0.01` starts the 100 nF at 10 mV. The model stops with an error when the file or one of its
 names is missing.

@@ -113,6 +113,26 @@ strobe edge with a time step of 2.5e-20 s at node vmid (`signoff sim signoff/may
 the iterations on tt sample 1, too little to reach 40 s. The bench keeps its settings, under which all 60
 runs finish, and the run time stays in signoff/pending with channel_run_time.
 
+**The comparators remembered the balancing step.** During a balancing clock 16 uA through the 1 kOhm
+holds ELEC 16 mV beyond the capacitor, in the direction that the loop drives, and the DAC stops at the
+sample clock's edge 0.5 us before STROBE. The preamplifier's diode-loaded stages (poles near 100 ns, the
+second stage clipped by the step) had not recovered by then, so each trip point moved outward and the loop
+stopped at the first sample inside a wider window. The trip points from rest, which the threshold rows
+and the model take, did not show it. tb/quantizer_loop.sp measures each trip point also as the loop
+reaches it (ELEC 16 mV beyond the level for four clocks with STROBE low, then stepped) and after a
+stimulation phase (420 mV above for four clocks, two settling clocks). On the extracted quantizer before
+the fix (`signoff run` of a copy of signoff/quantizer.toml) the loop's trip points moved outward by 1.44
+to 1.59 mV at tt, 1.46 mV at ss_cold and 2.03 to 2.11 mV at ff_hot, where UP and SP read 2.15 and 2.09 mV
+beyond nominal against the 2 mV row. The trip point after a stimulation phase moved by 0.08 mV at most,
+because the two settling clocks give 2.5 us. The fix is an NMOS switch (0.5u/0.45u) across OA/OB and one
+across PA/PB in every comparator, closed by EQ_H while any DAC drives ELEC. ms_eq makes EQ_H from the
+enables' complements, so it opens with the DAC at the sample clock's edge and the stages settle from
+balance. On the schematic at ff_hot the loop's shifts became +0.05, +0.08, -0.04 and -0.04 mV (UP, SP, SN,
+UN) and the stimulation's 0.02 mV or less, and on its first three mismatch samples the loop's shifts lay
+between -0.05 and +0.07 mV and the stimulation's within 0.02 mV (`signoff sim` of a copy of
+signoff/quantizer.toml on the schematic, `--corner ff_hot --samples 3`, run once outside CI). In the channel at tt the loop now steps past the 2.71 mV sample
+that it had read as inside, and the residual is 2.13 mV after 52 pull clocks.
+
 ## Level shifter
 
 **Static current of the power-up pull-down.** The first shifter held its output low without VDDL through
@@ -287,25 +307,18 @@ channel run of sample 4 stopped with a time step of 2.5e-19 s at 115.006 us, at 
 first sample, and residual_corners gave no value there. The decks keep the sine clock until that stop is
 mended, so the late edges stay open under channel_tolerance.
 
-**Open: the truncation tolerance decides the loop's last sample.** With the pulse clock at tt, the
-reference at reltol 1e-4 with ngspice's own step control (trtol 1 with XSPICE devices) took 2698 s and
-gave a start of 10.369 mV, 48 pull clocks and a residual of 2.719 mV. The decks' reltol 1e-3 with
-`xtrtol=7` took 776 s and gave 10.365 mV, 52 pull clocks and 2.080 mV. The start then agrees to 0.004 mV,
-but the loop's samples fall at 10.365, 9.090, 7.818 and then every 0.64 mV down to 2.717 mV, and that last
-sample, 0.22 mV outside the nominal safe threshold, was read as outside (one more step of four clocks) at
-trtol 7 and as inside at trtol 1. reltol 3e-4 and 1e-4 with `xtrtol=7` gave the same 52 clocks and
-2.081 mV (1475 s and 1952 s), so the truncation tolerance at the decision moves it, not the Newton
-tolerance. The quantizer bench, at trtol 1 with its own strobe, puts the safe-high trip point at
-2.485 mV (`signoff sim signoff/maystim.toml quantizer --corner tt --samples 0`), so at trtol 1 the
-comparator in the channel would trip at least 0.23 mV higher. The strobe path is not the
-cause: the quantizer bench with its strobe through a kit buffer and ms_ls, as in the channel, gave the
-same trip points at tt (-0.015 mV for each comparator, a copy of the bench run by `signoff sim
-signoff/maystim.toml quantizer --corner tt --samples 0`). Which of the two step controls is right about
-that decision was not settled. The residual moves by 0.64 mV against the 0.05 mV allowed, and
-channel_tolerance stays in signoff/pending.
-Each figure is from the schematic, run by hand on a copy of the run folder of `signoff sim
-signoff/maystim.toml channel --corner tt --samples 0` with only the clock and `.options` lines changed
-and `rusage all` added, one core each, with up to eight runs sharing the machine.
+**The step control decided the loop's last sample.** Before the comparators were equalized, the
+loop's sample at 2.717 mV, 0.23 mV outside the safe trip point from rest, was read as inside by a
+reference at reltol 1e-4 with steps of at most 20 ns and as outside by the decks' reltol 1e-3 with
+`xtrtol=7` and steps of up to 200 ns (48 pull clocks and 2.719 mV against 52 and 2.080 mV). The reference
+was right: the comparators' memory of the balancing step (Window quantizer above) moved the trip point
+outward, and long steps integrated through the preamplifier's recovery and washed it out. With the old
+comparators, capping the step at 20 ns at reltol 1e-3 gave 48 clocks and 2.699 mV, and capping it at
+50 ns with `xtrtol=7` gave 48 clocks and 2.708 mV in 454 s of CPU. The decks now cap the step at 50 ns. On
+the equalized comparators at tt the decks give a start of 10.427 mV, 52 pull clocks and 2.133 mV (503 s
+of CPU), and the reference at reltol 1e-4, trtol 1 and 20 ns gives 10.372 mV, 52 clocks and 2.086 mV
+(2000 s). Each figure is from the schematic, `signoff sim` of the channel deck at tt with only the
+`.options` and `.tran` lines changed, one core each, with up to eight runs sharing the machine.
 
 **Open: the order of the netlist moves the residual.** With the same devices on the same nets, listing
 the front end's 21 shifter instances from the most significant bit down moved the tt channel residual
