@@ -621,7 +621,7 @@ proc comparator {} {
     }
 
     # wire the cascodes: sources to the pair's drains, drains down to the load tracks, gates to VCAS
-    # keep OA and OB 0.9 um under VCAS, which leaves OA's equalizer ring 0.62 um clear of the pair's NWell
+    # OA and OB run 0.9 um under VCAS so that their equalizer's ring clears the pair's NWell by 0.62 um.
     set oa 39.2
     set ob 39.8
     set vcas 40.7
@@ -645,12 +645,15 @@ proc comparator {} {
     }
 
     # place the equalizers left of the load columns, each centred between its pair of tracks
+    # EQ_H rises 8 um clear of OA's column and reaches each gate along the axis on Metal4. Nearer, the
+    # extracted coupling lands on OA alone, because OA's column shields OB's.
     set west 52.6
     set eq 31.0
     set xs [expr {$west + 0.84}]
     set xg [expr {$west + 0.17}]
-    set xv [expr {$west - 0.6}]
-    foreach name {meq1 meq2} low [list $oa $pa] high [list $ob $pb] {
+    set xv [expr {$west - 6.0}]
+    set floor 18.04
+    foreach name {meq2 meq1} low [list $pa $oa] high [list $pb $ob] {
         set y [expr {($low + $high) / 2.0 - 0.925}]
         equalizer $name $west $y
         foreach strip {0.51 1.34} track [list $low $high] {
@@ -658,7 +661,12 @@ proc comparator {} {
             pad metal3 $xs [expr {$y + $strip}] 0.4
         }
         contact $xg [expr {$y + 0.925}]
-        path metal3 0.2 [list $xg [expr {$y + 0.925}] $xv [expr {$y + 0.925}]]
+        pad metal3 $xg [expr {$y + 0.925}] 0.4
+        via 3 $xg [expr {$y + 0.925}]
+        path metal4 0.3 [list $xg [expr {$y + 0.925}] $xv [expr {$y + 0.925}]]
+        via 3 $xv [expr {$y + 0.925}]
+        path metal1 0.16 [list $west $floor $west $y]
+        set floor [expr {$y + 1.85}]
     }
 
     # run both tracks of a pair from the equalizer to one length
@@ -667,15 +675,10 @@ proc comparator {} {
     path metal4 0.3 [list $xs $pa [expr {[left m5b] + 0.6}] $pa]
     path metal4 0.3 [list $xs $pb [expr {[left m5b] + 0.6}] $pb]
 
-    # bring EQ_H in below the PBIAS track and up the gap left of the equalizers, away from the inputs
+    # bring EQ_H in between STROBE_H and PBIAS and up to both gates
     path metal3 0.2 [list $xv [expr {($pa + $pb) / 2.0}] $xv [expr {($oa + $ob) / 2.0}]]
     via 3 $xv $eq
     path metal4 0.3 [list 0.0 $eq $xv $eq]
-
-    # tie the equalizers' rings to the loads' ring below
-    foreach {y1 y2} [list 18.04 [expr {($pa + $pb) / 2.0 - 0.925}] [expr {($pa + $pb) / 2.0 + 0.925}] [expr {($oa + $ob) / 2.0 - 0.925}]] {
-        path metal1 0.16 [list $west $y1 $west $y2]
-    }
 
     # wire the tails and the cascode bias: gates to PBIAS, drains to the pair's tail, net4 and VCAS
     foreach name {mta mt2 mtb mc1} {
@@ -864,7 +867,8 @@ proc comparator {} {
 
     # label the ports for the cell's own extraction
     foreach {net layer x y} [list INP metal4 0.1 48.0 INM metal4 0.1 44.0 PBIAS metal4 0.1 36.0 STROBE_H metal4 0.1 28.0 \
-        STROBE_HB metal4 0.1 24.0 EQ_H metal4 0.1 31.0 OUT metal4 119.9 30.0 VDDL metal4 119.9 [middle m32] VDDH metal5 0.2 33.0 VSS metal5 119.8 0.4] {
+        STROBE_HB metal4 0.1 24.0 EQ_H metal4 0.1 31.0 OUT metal4 119.9 30.0 VDDL metal4 119.9 [middle m32] \
+        VDDH metal5 0.2 33.0 VSS metal5 119.8 0.4] {
         pin $net $layer $x $y
     }
 }
