@@ -462,3 +462,74 @@ findings, each checked against the built cells.
      - safety, in the plan only
      - None needed: the built controller clears after reset with a limit of 24,576 clocks.
      - controller case ``ctrl_reset_mid_pulse``
+
+Review of the equalizer's delayed release
+-----------------------------------------
+
+ms_eq's release delay was reviewed before it was built, from the specification and the plan with the
+change alone, by a reviewer with no part in the design. The reviewer simulated a delay cell of its own
+sizing on kit devices (one core, at ss 0 C 3.0 V, tt, ff 85 C 3.6 V, ss 85 C 3.0 V and ff 0 C 3.6 V) and
+worked the controller's sequences, the settling after release and the bench by arithmetic. E1 is the
+fault that the change mends; E2 to E8 are the review's findings, each checked against the built cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - E1
+     - With EQ_H falling at the step, the first stage's slow tail left PA/PB 12 mV apart at STROBE, so the
+       extracted loop trip points lay 0.09 to 0.26 mV outward of those from rest.
+     - blocks loop_trip_shift
+     - ms_eq releases EQ_H 117 to 155 ns after the last enable falls.
+     - quantizer configuration: loop_trip_shift; eq bench: eq_release_delay
+   * - E2
+     - The slowest release is at ss 85 C 3.0 V, a corner outside the specification's three; with a
+       0.2 V sag on VDDH it could leave under 0.25 us before STROBE.
+     - risk
+     - A 0.5u/30u pull-up on an 8u x 8u MIM capacitor: 205 ns at ss 85 C 3.0 V and 92 ns at ff 0 C 3.6 V
+       (delay deck of the cell alone, run once outside CI), 155 ns at ss_cold.
+     - eq_release_delay at the three corners, 80 to 250 ns
+   * - E3
+     - After release the stages settle from balance, so a latch offset with mismatch is referred to the
+       input through less gain; at 0.25 us left the trip point after a step could differ from rest by
+       about 0.36 mV at 3 sigma.
+     - risk
+     - None in CI: the loop bench with mismatch on the extracted quantizer would not fit. The release
+       leaves 0.3 us or more before STROBE at the three corners.
+     - not covered by a mismatch run of the change
+   * - E4
+     - The earliest release (92 ns at ff 0 C 3.6 V) may come before a larger step, 64 mV on a 4 kOhm
+       electrode, has settled.
+     - risk
+     - None. A 16 mV step released at 100 ns left 0.11 mV on PA/PB at STROBE on the extracted quantizer
+       against 0.06 mV at 150 ns (transient runs outside CI).
+     - not covered for a 64 mV step
+   * - E5
+     - The quantizer bench feeds ms_eq directly, without the level shifter's delay and edge.
+     - minor
+     - None needed: the DAC's enable and ms_eq's input come from the same shifter output in the channel,
+       so the step and the release keep their order; the shifters' delays are held by the ls rows.
+     - eq bench (through ms_ls); channel runs
+   * - E6
+     - The 0.5 us from the clock edge to STROBE is the squared sine's high phase, which can shrink by about
+       30 ns.
+     - minor
+     - None needed: 0.3 us or more remain after release at the three corners.
+     - channel runs
+   * - E7
+     - A sequence that left EQ_H high at STROBE: none found. Balancing runs hold the enables without a
+       gap, a one-clock pulse resets the capacitor in about 2 ns, and IPG = 0 filters the shifters' skew.
+     - none
+     - None needed.
+     - controller bench; channel runs
+   * - E8
+     - The output inverter's slow input draws about 8.6 pC at each release, during active clocks only;
+       power-up pulses EQ_H to 2.3 V with no strobe; static current under 1 nA.
+     - minor
+     - None needed.
+     - rest bench (rest_current)

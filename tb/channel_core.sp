@@ -46,16 +46,19 @@ xch vddh vddl 0 ibias vmid elec
 + count_11 count_10 count_9 count_8 count_7 count_6 count_5 count_4 count_3 count_2 count_1 count_0
 + safe cal_done busy fault ms_channel
 
-* A relative tolerance of 1e-3 and the default truncation tolerance of 7, which ngspice drops to 1
-* when XSPICE devices are present, cut a clock of the pulse from 62 to 14 time points.
+* A relative tolerance of 1e-3 with the truncation tolerance of 1 that ngspice sets when XSPICE devices
+* are present. Its default of 7 (xtrtol=7) took under half the time, but stopped 1 in 5 ff_hot mismatch
+* samples with a time step too small as the anodic phase ended, at a 40, 50 or 60 ns cap, and moved the
+* start by up to 0.2 mV from the runs at 1.
 * Some ss_cold mismatch samples found no operating point, not even by gmin and source stepping. A 1 TOhm
 * shunt on every node lets gmin stepping finish and moves about 2 fC over the run.
-.options reltol=1e-3 xtrtol=7 rshunt=1e12
+.options reltol=1e-3 rshunt=1e12
+
+.save v(vddl) v(elec) v(ecap) v(vmid) v(clk) v(xch.en_a_l) v(xch.push_l) v(xch.pull_l) v(xch.strobe_l) v(fault) i(vddh)
 
 * Cap the step at 50 ns so that the 0.5 us between a sample clock's edge and STROBE holds ten steps or
 * more. Steps of up to 200 ns integrated through the preamplifier's settling and changed the decision at
 * the loop's last sample against a reference at reltol 1e-4 and steps of 20 ns.
-.save v(vddl) v(elec) v(ecap) v(vmid) v(clk) v(xch.en_a_l) v(xch.push_l) v(xch.pull_l) v(xch.strobe_l) v(fault) i(vddh)
 .tran 200n {tstop} 0 50n
 
 .control

@@ -29,13 +29,18 @@ xstrobeb_nb strobe_mid strobe_en 0 0 sg13_hv_nmos w=8u l=0.45u
 xstrobe_p strobe_h strobe_hb vddh vddh sg13_hv_pmos w=8u l=0.45u
 xstrobe_n strobe_h strobe_hb 0 0 sg13_hv_nmos w=4u l=0.45u
 
-* drive EQ_H as the front end's driver does, through two gates on the 3.3 V supply
+* make EQ_H as the front end does, through ms_eq from one enable's 3.3 V complement, so that the switches
+* open ms_eq's own release delay after ELEC steps; the other three complements are held high (DACs off)
+.include ../build/xschem/ms_eq.spice
 veq eq_src 0 dc 0
 req eq_src eq_in 100k
-xeqb_p eq_b eq_in vddh vddh sg13_hv_pmos w=2u l=0.45u
-xeqb_n eq_b eq_in 0 0 sg13_hv_nmos w=1u l=0.45u
-xeq_p eq_h eq_b vddh vddh sg13_hv_pmos w=2u l=0.45u
-xeq_n eq_h eq_b 0 0 sg13_hv_nmos w=1u l=0.45u
+xenb_p en_hb eq_in vddh vddh sg13_hv_pmos w=2u l=0.45u
+xenb_n en_hb eq_in 0 0 sg13_hv_nmos w=1u l=0.45u
+ren_a vddh en_a_hb 10k
+rpush vddh push_hb 10k
+rpull vddh pull_hb 10k
+xeq en_hb en_a_hb push_hb pull_hb eq_h vddh 0 ms_eq
+xwire_eq eq_h 0 cparasitic C=30f
 
 * select the default thresholds, safe 00 and unsafe 01
 rsafe_sel_0 0 safe_sel_0_h 10k
@@ -77,9 +82,9 @@ xwire_un un 0 cparasitic C=10f
 save v(up) v(sp) v(sn) v(un) v(elec) v(vmid) v(vddl)
 
 * Each comparator's trip point is searched one decision a step, first from rest (case 0), then as the
-* loop reaches it. Case 1 holds ELEC 16 mV beyond the level for four clocks with the DACs' equalizing
-* enable up and STROBE low, as a balancing clock at 16 uA through the 1 kOhm leaves it, and steps it at
-* the clock edge. Case 2 holds ELEC 420 mV above the level, as the proof pulse's anodic phase ends, then
+* loop reaches it. Case 1 holds ELEC 16 mV beyond the level for four clocks with a DAC's enable up and
+* STROBE low, as a balancing clock at 16 uA through the 1 kOhm leaves it, and steps it and drops the
+* enable at the clock edge. Case 2 holds ELEC 420 mV above the level, as the proof pulse's anodic phase ends, then
 * gives the two settling clocks with STROBE low. The controller's sample falls in the following clock.
 let nominal = vector(4)
 let nominal[0] = 8

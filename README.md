@@ -46,6 +46,7 @@ every item that is not met or not built, with its reason.
 | idac_gain_ratio, idac_full_scale (project rows) | +-2 % at mean +- 3 sigma; 0.969 to 1.071 mA | idac, schematic, 10 samples | tt, ss_cold, ff_hot |
 | baldac_push_full, baldac_pull_full (project rows) | 15.2 to 16.8 uA, mean +- 3 sigma of 10 samples | baldac, schematic | tt, ss_cold, ff_hot |
 | ls_static, ls_delay, ls_delay_fall, ls_skew, ls_powerup (project rows) | 0.1 uA, 50 ns, 50 ns, 20 ns, 0.3 V | ls, schematic | tt, ss_cold, ff_hot |
+| eq_set_delay, eq_release_delay (project rows) | at most 10 ns; 80 to 250 ns | eq, schematic, ms_eq behind a level shifter, loaded with the eight switch gates | tt, ss_cold, ff_hot |
 
 Planted faults, each applied to a copy by signoff: idac_cascode_bias (caught by idac_compliance),
 idac_source_bit3_width (trim_after_calibration), ctrl_trim_truncated (controller_bench) and, in the
@@ -65,7 +66,7 @@ The picture is generated from the GDS by layout/finish.py.
 | run | time | cores | note |
 |---|---|---|---|
 | channel at tt, first cut | 1864 s | one core, machine shared | `python3 scripts/channel_profile.py` on the first cut's deck |
-| channel at tt | 503 s of CPU | one core, up to eight runs sharing the machine | `signoff sim signoff/maystim.toml channel --corner tt --samples 0` with the 50 ns step cap, against the 3 minutes planned; the reference at reltol 1e-4, trtol 1 and 20 ns took 2000 s |
+| channel at tt | 777 s of CPU | one core, up to nine runs sharing the machine | `signoff sim` of the channel deck at tt, nominal, at reltol 1e-3 and trtol 1 with the 50 ns step cap, against the 3 minutes planned; with `xtrtol=7` and a 40 ns cap it took 335 s |
 | channel at tt, pulse clock (a trial, not in the decks) | 776 s | one core, up to eight runs sharing the machine | the same deck with a pulse clock and `rusage all` (48,061 Newton iterations); at reltol 1e-4 with ngspice's own step control it took 2698 s |
 | channel at ss_cold and ff_hot, nominal and 5 mismatch samples, pulse clock (a trial) | 65 and 70 CPU minutes for 6 runs | three cores | `signoff sim signoff/maystim.toml channel --corner ss_cold -j 3` and the same at ff_hot |
 | quantizer, one mismatch sample | about 3.5 min (229 s for tt sample 1, 54,477 Newton iterations) | one core, 8 runs sharing 8 cores | the CI rehearsal below, and a copy of the tt sample 1 run folder with `rusage all` |
@@ -73,6 +74,7 @@ The picture is generated from the GDS by layout/finish.py.
 | agreement at tt | 856 s | one core, machine loaded | the CI rehearsal below (blocks, channel deck and model) |
 | controller flow | 380 s | 4 threads | the CI rehearsal below |
 | extracted quantizer, the three corners | 857 s | three cores | `signoff run signoff/quantizer.toml` in the CI rehearsal below |
+| extracted quantizer, rest, after a balancing step and after a stimulation phase | 733 s at ff_hot, about 18 minutes at tt, over 40 minutes at ss_cold, where the 40-minute limit stopped it before its last comparator's two step cases | one core each, up to ten runs sharing the machine | `signoff sim signoff/quantizer.toml quantizer --corner CORNER` with ms_eq's delayed release |
 | whole CI | 3895 s wall, 446 CPU minutes | 8 | `.ci/run` on a fresh clone of commit 49838c2 with an empty HOME, the machine otherwise idle. It passed with SIGNOFF PASS for both configurations, and it is far over the 30 minutes and 150 CPU minutes planned (signoff/pending) |
 | whole CI with the pulse clock (a trial) | 5012 s wall, about 515 CPU minutes (the shell's `time`) | 8 | `.ci/run` on a fresh clone of commit 1d02a6e with an empty HOME, with up to three runs of other work sharing the machine. It failed: the tt channel run of sample 4 stopped with a time step too small, so residual_corners gave no value and the maystim configuration ended SIGNOFF FAIL (design notes, channel simulation). The decks went back to the sine clock |
 | whole CI | 4948 s wall, 516 CPU minutes | 8 | `.ci/run` on a fresh clone of commit fba0be1 with an empty HOME, the two configurations side by side; the end of the rehearsal below shared the machine for its first 27 minutes. It passed, and it is far over the 30 minutes and 150 CPU minutes planned (signoff/pending) |

@@ -32,7 +32,7 @@ front end is built of sg13_hv devices at 3.3 V, and the controller of sg13g2_std
 | ms_idac | 8-bit cascoded sink and source, 4 uA LSB, 1.02 mA at code 255, switched at the cascode gates | xschem/ms_idac.sch |
 | ms_baldac | 4-bit push source and pull sink of (BAL_CODE + 1) uA, references of 36 units each | xschem/ms_baldac.sch |
 | ms_quantizer | ms_ladder (rppd taps about V_MID, ratio of like resistors) and four ms_comp (two-stage preamplifier, equalized while a DAC drives ELEC, into a double-tail latch, SR latch, 1.2 V output) | xschem/ms_quantizer.sch, ms_ladder.sch, ms_mux4.sch, ms_comp.sch |
-| ms_eq | raises EQ_H, which closes the comparators' equalizing switches, while EN_C, EN_A, PUSH or PULL is high | xschem/ms_eq.sch |
+| ms_eq | raises EQ_H, which closes the comparators' equalizing switches, while EN_C, EN_A, PUSH or PULL is high, and drops it 117 to 155 ns after the last of them falls | xschem/ms_eq.sch |
 | ms_ls | 1.2-to-3.3 V level shifter with no static current; the enables hold low without VDDL | xschem/ms_ls.sch |
 | ms_ctrl | pulse sequencer, detective loop and calibration, synthesisable SystemVerilog | rtl/ms_ctrl.sv |
 
@@ -113,9 +113,10 @@ high. The controller reads the held decisions at the next rising edge.
 
 While either DAC drives ELEC, a switch across each of the two preamplifier stages of every comparator
 holds the stage at balance, so the 16 mV that a balancing clock drops across the 1 kOhm, or the 0.42 V of
-a stimulation phase, leaves nothing behind. The switches open when the DAC stops, at the sample clock's
-rising edge or at the end of the anodic phase, and each stage settles from balance toward the new input
-in the 0.5 us before STROBE. A sample after a balancing clock or after a pulse therefore trips where a
+a stimulation phase, leaves nothing behind. The switches open 117 to 155 ns after the DAC stops, at the
+sample clock's rising edge or at the end of the anodic phase (eq bench, schematic, ss_cold to ff_hot), once
+ELEC and the first stage's tail have settled, and each stage settles from balance toward the new input in
+the 0.3 us or more left before STROBE. A sample after a balancing clock or after a pulse therefore trips where a
 sample from rest does. The drawn quantizer bench holds the difference within 0.1 mV at every corner
 (loop_trip_shift and stimulation_trip_shift).
 

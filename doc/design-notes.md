@@ -126,12 +126,28 @@ to 1.59 mV at tt, 1.46 mV at ss_cold and 2.03 to 2.11 mV at ff_hot, where UP and
 beyond nominal against the 2 mV row. The trip point after a stimulation phase moved by 0.08 mV at most,
 because the two settling clocks give 2.5 us. The fix is an NMOS switch (0.5u/0.45u) across OA/OB and one
 across PA/PB in every comparator, closed by EQ_H while any DAC drives ELEC. ms_eq makes EQ_H from the
-enables' complements, so it opens with the DAC at the sample clock's edge and the stages settle from
-balance. On the schematic at ff_hot the loop's shifts became +0.05, +0.08, -0.04 and -0.04 mV (UP, SP, SN,
+enables' complements. With EQ_H opening at the sample clock's edge, together with the DAC, the loop's
+shifts on the schematic at ff_hot became +0.05, +0.08, -0.04 and -0.04 mV (UP, SP, SN,
 UN) and the stimulation's 0.02 mV or less, and on its first three mismatch samples the loop's shifts lay
 between -0.05 and +0.07 mV and the stimulation's within 0.02 mV (`signoff sim` of a copy of
 signoff/quantizer.toml on the schematic, `--corner ff_hot --samples 3`, run once outside CI). In the channel at tt the loop now steps past the 2.71 mV sample
 that it had read as inside, and the residual is 2.13 mV after 52 pull clocks.
+
+**The equalizer opened with the step.** On the extracted quantizer the equalized comparators still
+tripped 0.09 to 0.26 mV outward as the loop reached them (UP +0.21, SP +0.18, SN -0.09, UN -0.09 mV at
+tt; UP and SP +0.22 mV at ff_hot), against the 0.1 mV of loop_trip_shift, while the schematic had shown
+0.08 mV at most. A run that toggled EQ_H with no step gave 0.03 mV, so the switches' charge was not the
+cause. Transient runs of the extracted UP comparator, a 16 mV step against none, showed it: the first
+stage's tail, loaded by the wells and gates of the 150 um pair, follows the step over tens of ns, the pair
+is unbalanced by the whole step meanwhile, and with the switches already open OA/OB took 17 mV and PA/PB
+64 mV apart, 12.6 mV of which remained at STROBE. With EQ_H released 100 ns after the step, 0.11 mV
+remained, and 0.06 mV at 150 ns. ms_eq now delays EQ_H's fall: a 0.5u/30u PMOS charges an 8u x 8u MIM
+capacitor to the output inverter's threshold, while EQ_H still rises within about 2 ns of an enable. The
+eq bench gives 127 ns at tt, 155 ns at ss_cold and 117 ns at ff_hot, and the same cell gave 205 ns at
+ss 85 C 3.0 V and 92 ns at ff 0 C 3.6 V in a delay deck run once outside CI. The quantizer bench now
+makes EQ_H through ms_eq. On the extracted quantizer the loop's shifts became +0.03 to +0.06 mV at tt and
++0.01 to +0.04 mV at ff_hot, and the stimulation's +0.03 to +0.06 and +0.01 to +0.04 mV (`signoff sim
+signoff/quantizer.toml quantizer --corner tt` and `--corner ff_hot`).
 
 ## Level shifter
 
@@ -319,6 +335,21 @@ the equalized comparators at tt the decks give a start of 10.427 mV, 52 pull clo
 of CPU), and the reference at reltol 1e-4, trtol 1 and 20 ns gives 10.372 mV, 52 clocks and 2.086 mV
 (2000 s). Each figure is from the schematic, `signoff sim` of the channel deck at tt with only the
 `.options` and `.tran` lines changed, one core each, with up to eight runs sharing the machine.
+
+**A time step too small at the end of the anodic phase.** In the CI rehearsal of the equalized
+comparators, ff_hot mismatch sample 2 of residual_corners stopped at 112.509 us, 9 ns after the clock edge
+that ends the anodic phase, with a time step of 6e-20 s at a node of the IDAC, and the row gave no value.
+The decks then ran at reltol 1e-3 with `xtrtol=7` and a 50 ns cap. Runs of the ff_hot samples, each alone
+(`signoff sim` of copies of the deck, outside CI): at a 60 ns cap sample 2 stopped the same way; at 40 ns
+sample 2 finished and sample 4 stopped at 112.541 us at node vmid; with `itl4=50` the same two stopped; with
+`abstol=1e-10` both finished; with `abstol=1e-9 vntol=1e-5` sample 4 stopped again. The stop moved with the
+steps' grid, as the shifter flips had in the idac bench (IDAC above), and runs at ngspice's
+truncation tolerance of 1 finished samples 1, 2 and 4. Those runs also differed: on sample 4 `xtrtol=7`
+gave a start of 8.90 mV and 1.86 mV after 44 pull clocks at 50 ns with `itl4=50`, and 8.88 mV and 2.47 mV
+after 40 clocks at 40 ns with `abstol=1e-10`, against 9.08 mV and 2.05 mV after 44 clocks at trtol 1. All of
+these ran with EQ_H opening at the step. The decks now drop `xtrtol=7`, and the equalizer's delayed release
+(Window quantizer above) came in at the same time. At tt
+they take 777 s of CPU against 335 s, and give a start of 10.385 mV and 2.096 mV after 52 pull clocks.
 
 **Open: the order of the netlist moves the residual.** With the same devices on the same nets, listing
 the front end's 21 shifter instances from the most significant bit down moved the tt channel residual
