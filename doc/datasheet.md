@@ -113,12 +113,13 @@ high. The controller reads the held decisions at the next rising edge.
 
 While either DAC drives ELEC, a switch across each of the two preamplifier stages of every comparator
 holds the stage at balance, so the 16 mV that a balancing clock drops across the 1 kOhm, or the 0.42 V of
-a stimulation phase, leaves nothing behind. The switches open 117 to 155 ns after the DAC stops, at the
-sample clock's rising edge or at the end of the anodic phase (eq bench, schematic, ss_cold to ff_hot), once
+a stimulation phase, does not carry into the next sample. The switches open 117 to 155 ns after the DAC stops, at the
+sample clock's rising edge or at the end of the anodic phase (eq bench, schematic, ff_hot to ss_cold), once
 ELEC and the first stage's tail have settled, and each stage settles from balance toward the new input in
 the 0.3 us or more left before STROBE. A sample after a balancing clock or after a pulse therefore trips where a
-sample from rest does. The drawn quantizer bench holds the difference within 0.1 mV at every corner
-(loop_trip_shift and stimulation_trip_shift).
+sample from rest does, within 0.08 mV after a balancing clock and within 0.11 mV after a pulse on the
+extracted quantizer at every corner (quantizer configuration: loop_trip_shift and stimulation_trip_shift; the 0.11 mV, for UN at ss_cold, is
+over that row's 0.1 mV and stands in signoff/pending).
 
 Outside the unsafe window the controller balances in coarse bursts of BURST clocks (1.28 mV on 100 nF at
 the default 8 and 16 uA). Between the windows it steps half a burst (one clock for BURST below 4, at most
@@ -166,7 +167,7 @@ vvp build/your_bench.vvp +params=PARAMS_FILE
 
 The parameter file holds the per-bit IDAC currents, the balancing currents per code, the four trip-point
 errors and the delays, one `name value` a line. The trip points are measured from rest, and the model
-uses them for every sample, because the equalized comparators trip within 0.1 mV of them after a
+uses them for every sample, because the equalized comparators trip within 0.11 mV of them after a
 balancing clock or a pulse. The calibration bench writes one for each corner from
 its block runs, into its run folder. `+anod_error=0.04` injects +4 % into the anodic source, and
 `+v_start=0.01` starts the 100 nF at 10 mV. The model stops with an error when the file or one of its

@@ -131,7 +131,8 @@ shifts on the schematic at ff_hot became +0.05, +0.08, -0.04 and -0.04 mV (UP, S
 UN) and the stimulation's 0.02 mV or less, and on its first three mismatch samples the loop's shifts lay
 between -0.05 and +0.07 mV and the stimulation's within 0.02 mV (`signoff sim` of a copy of
 signoff/quantizer.toml on the schematic, `--corner ff_hot --samples 3`, run once outside CI). In the channel at tt the loop now steps past the 2.71 mV sample
-that it had read as inside, and the residual is 2.13 mV after 52 pull clocks.
+that it had read as inside, and the residual was 2.13 mV after 52 pull clocks (the channel deck at tt with
+`xtrtol=7`, schematic, before the delayed release below).
 
 **The equalizer opened with the step.** On the extracted quantizer the equalized comparators still
 tripped 0.09 to 0.26 mV outward as the loop reached them (UP +0.21, SP +0.18, SN -0.09, UN -0.09 mV at
@@ -146,8 +147,14 @@ capacitor to the output inverter's threshold, while EQ_H still rises within abou
 eq bench gives 127 ns at tt, 155 ns at ss_cold and 117 ns at ff_hot, and the same cell gave 205 ns at
 ss 85 C 3.0 V and 92 ns at ff 0 C 3.6 V in a delay deck run once outside CI. The quantizer bench now
 makes EQ_H through ms_eq. On the extracted quantizer the loop's shifts became +0.03 to +0.06 mV at tt and
-+0.01 to +0.04 mV at ff_hot, and the stimulation's +0.03 to +0.06 and +0.01 to +0.04 mV (`signoff sim
-signoff/quantizer.toml quantizer --corner tt` and `--corner ff_hot`).
++0.01 to +0.04 mV at ff_hot, and the stimulation's +0.03 to +0.09 and +0.01 to +0.04 mV (`signoff sim
+signoff/quantizer.toml quantizer --corner tt` and `--corner ff_hot`; the CI rehearsal of commit 51567db
+gave the same figures). At ss_cold that rehearsal gave +0.02 to +0.08 mV after a balancing step and +0.05
+to +0.11 mV after a stimulation phase, so UN's 0.110 mV is over stimulation_trip_shift's 0.1 mV, read to
+the search's 0.03 mV. Every remaining shift at the three corners is positive in ELEC, for UP and SP and
+for SN and UN alike, which take ELEC on the other input and see the step from the other side, so it does
+not come from a comparator's memory of the step. Its cause is not traced, and the row stands in
+signoff/pending.
 
 ## Level shifter
 
@@ -349,7 +356,10 @@ gave a start of 8.90 mV and 1.86 mV after 44 pull clocks at 50 ns with `itl4=50`
 after 40 clocks at 40 ns with `abstol=1e-10`, against 9.08 mV and 2.05 mV after 44 clocks at trtol 1. All of
 these ran with EQ_H opening at the step. The decks now drop `xtrtol=7`, and the equalizer's delayed release
 (Window quantizer above) came in at the same time. At tt
-they take 777 s of CPU against 335 s, and give a start of 10.385 mV and 2.096 mV after 52 pull clocks.
+they take 777 s of CPU against 335 s, and give a start of 10.385 mV and 2.096 mV after 52 pull clocks,
+and the reference at reltol 1e-4, trtol 1 and 20 ns gives 10.370 mV and 2.083 mV after 52 clocks (1988 s),
+within the 0.05 mV of channel_tolerance (`signoff sim` of copies of the deck at tt, schematic, with the
+delayed release, up to thirteen runs sharing the machine).
 
 **Open: the order of the netlist moves the residual.** With the same devices on the same nets, listing
 the front end's 21 shifter instances from the most significant bit down moved the tt channel residual
