@@ -80,6 +80,7 @@ The picture is generated from the GDS by layout/finish.py.
 | whole CI | 4948 s wall, 516 CPU minutes | 8 | `.ci/run` on a fresh clone of commit fba0be1 with an empty HOME, the two configurations side by side; the end of the rehearsal below shared the machine for its first 27 minutes. It passed, and it is far over the 30 minutes and 150 CPU minutes planned (signoff/pending) |
 | whole CI, configurations in sequence | 5866 s wall, 535 CPU minutes | 8 | `.ci/run` on a fresh clone of commit 29e171c with an empty HOME; `make crossings` shared the machine for its first 32 minutes and the rehearsal above for its last 27. It passed |
 | whole CI | 4646 s wall, 545 CPU minutes (the shell's `time`) | 8 | `.ci/run` on a fresh clone of commit 51567db with an empty HOME, with up to two channel runs of other work sharing the machine for its first 17 minutes. maystim ended SIGNOFF PASS (its spec 4320 s); quantizer ended SIGNOFF FAIL on stimulation_trip_shift at ss_cold, which now stands in signoff/pending, its extracted runs taking up to 3583 s |
+| whole CI | 4383 s wall, 515 CPU minutes (CI's own count) | 8 | `.ci/run` on a fresh clone of commit ce3a340 with an empty HOME, the machine otherwise idle. It passed: SIGNOFF PASS for maystim and SIGNOFF OPEN for quantizer, whose stimulation_trip_shift stands in signoff/pending. It is far over the 30 minutes and 150 CPU minutes planned (signoff/pending) |
 
 ## Blocks and files
 
