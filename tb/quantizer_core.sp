@@ -84,8 +84,8 @@ save v(up) v(sp) v(sn) v(un) v(elec) v(vmid) v(vddl)
 * Each comparator's trip point is searched one decision a step, first from rest (case 0), then as the
 * loop reaches it. Case 1 holds ELEC 16 mV beyond the level for four clocks with a DAC's enable up and
 * STROBE low, as a balancing clock at 16 uA through the 1 kOhm leaves it, and steps it and drops the
-* enable at the clock edge. Case 2 holds ELEC 420 mV above the level, as the proof pulse's anodic phase ends, then
-* gives the two settling clocks with STROBE low. The controller's sample falls in the following clock.
+* enable at the clock edge. Case 2 holds ELEC 420 mV above the level, as the proof pulse's anodic phase
+* ends, then gives the two settling clocks with STROBE low. The controller's sample falls in the following clock.
 let nominal = vector(4)
 let nominal[0] = 8
 let nominal[1] = 2.5

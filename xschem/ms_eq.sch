@@ -214,7 +214,7 @@ C {opin.sym} 1700 -130 0 0 {name=p3 lab=EQ_H}
 N 1600 -130 1700 -130 {}
 C {lab_pin.sym} 1600 -130 0 0 {name=l38 sig_type=std_logic lab=EQ_H}
 T {release delay: the 0.5u/30u pull-up charges Y (CD 8u x 8u MIM, about 0.1 pF) to the output
-inverter's threshold in 120 to 160 ns (ff 85 C to ss 0 C), long enough for ELEC and the first
+inverter's threshold: 117 to 155 ns at ff_hot to ss_cold (eq bench), long enough for ELEC and the first
 stage's tail to settle after a DAC stops and short enough to leave 0.3 us to STROBE} 900 -460 0 0 0.2 0.2 {}
 T {MDN 1u/0.45u: Y falls in about 1 ns, so EQ_H rises with the enable} 900 80 0 0 0.2 0.2 {}
 T {MOP 2u/0.45u, MON 1u/0.45u: a sharp EQ_H edge into the eight switch gates and 30 fF of wire} 1300 80 0 0 0.2 0.2 {}

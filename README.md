@@ -74,7 +74,7 @@ The picture is generated from the GDS by layout/finish.py.
 | agreement at tt | 856 s | one core, machine loaded | the CI rehearsal below (blocks, channel deck and model) |
 | controller flow | 380 s | 4 threads | the CI rehearsal below |
 | extracted quantizer, the three corners | 857 s | three cores | `signoff run signoff/quantizer.toml` in the CI rehearsal below |
-| extracted quantizer, rest, after a balancing step and after a stimulation phase | 733 s at ff_hot, about 18 minutes at tt, over 40 minutes at ss_cold, where the 40-minute limit stopped it before its last comparator's two step cases | one core each, up to ten runs sharing the machine | `signoff sim signoff/quantizer.toml quantizer --corner CORNER` with ms_eq's delayed release |
+| extracted quantizer, rest, after a balancing step and after a stimulation phase | 733 s at ff_hot, about 18 minutes at tt, over 40 minutes at ss_cold, where the 40-minute limit stopped it before its last comparator's two step cases; 55 to 60 minutes at ss_cold in the CI rehearsals below (the quantizer configuration's spec check took 3583 s and 3297 s) | one core each, up to ten runs sharing the machine | `signoff sim signoff/quantizer.toml quantizer --corner CORNER` with ms_eq's delayed release, and the CI rehearsals of 51567db and ce3a340 |
 | whole CI | 3895 s wall, 446 CPU minutes | 8 | `.ci/run` on a fresh clone of commit 49838c2 with an empty HOME, the machine otherwise idle. It passed with SIGNOFF PASS for both configurations, and it is far over the 30 minutes and 150 CPU minutes planned (signoff/pending) |
 | whole CI with the pulse clock (a trial) | 5012 s wall, about 515 CPU minutes (the shell's `time`) | 8 | `.ci/run` on a fresh clone of commit 1d02a6e with an empty HOME, with up to three runs of other work sharing the machine. It failed: the tt channel run of sample 4 stopped with a time step too small, so residual_corners gave no value and the maystim configuration ended SIGNOFF FAIL (design notes, channel simulation). The decks went back to the sine clock |
 | whole CI | 4948 s wall, 516 CPU minutes | 8 | `.ci/run` on a fresh clone of commit fba0be1 with an empty HOME, the two configurations side by side; the end of the rehearsal below shared the machine for its first 27 minutes. It passed, and it is far over the 30 minutes and 150 CPU minutes planned (signoff/pending) |

@@ -113,13 +113,14 @@ high. The controller reads the held decisions at the next rising edge.
 
 While either DAC drives ELEC, a switch across each of the two preamplifier stages of every comparator
 holds the stage at balance, so the 16 mV that a balancing clock drops across the 1 kOhm, or the 0.42 V of
-a stimulation phase, does not carry into the next sample. The switches open 117 to 155 ns after the DAC stops, at the
-sample clock's rising edge or at the end of the anodic phase (eq bench, schematic, ff_hot to ss_cold), once
-ELEC and the first stage's tail have settled, and each stage settles from balance toward the new input in
-the 0.3 us or more left before STROBE. A sample after a balancing clock or after a pulse therefore trips where a
-sample from rest does, within 0.08 mV after a balancing clock and within 0.11 mV after a pulse on the
-extracted quantizer at every corner (quantizer configuration: loop_trip_shift and stimulation_trip_shift; the 0.11 mV, for UN at ss_cold, is
-over that row's 0.1 mV and stands in signoff/pending).
+a stimulation phase, does not carry into the next sample. The switches open 117 to 155 ns after the DAC
+stops, at the sample clock's rising edge or at the end of the anodic phase (eq bench, schematic, ff_hot to
+ss_cold), once ELEC and the first stage's tail have settled, and each stage settles from balance toward
+the new input in the 0.3 us or more left before STROBE. A sample after a balancing clock or after a pulse
+therefore trips where a sample from rest does, within 0.08 mV after a balancing clock and within 0.11 mV
+after a pulse on the extracted quantizer at every corner (quantizer configuration: loop_trip_shift and
+stimulation_trip_shift; the 0.11 mV, for UN at ss_cold, is over that row's 0.1 mV and stands in
+signoff/pending).
 
 Outside the unsafe window the controller balances in coarse bursts of BURST clocks (1.28 mV on 100 nF at
 the default 8 and 16 uA). Between the windows it steps half a burst (one clock for BURST below 4, at most
